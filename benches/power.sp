@@ -40,7 +40,7 @@ rtrim0  trim0    0     1k
 * ----------------------------------------------------------------------------
 * Sensor
 * ----------------------------------------------------------------------------
-xcore   vdd_core  0 trim2 trim1 trim0 ring ribit_core
+xcore   vdd_core  vdd_core  0 trim2 trim1 trim0 ring ribit_core
 xbuf    vdd_buf   0 ring cco_clk           ribit_buf
 xlogic  vdd_logic 0 clk_ref rst_n range cco_clk
 +       code14 code13 code12 code11 code10 code9 code8 code7

@@ -24,7 +24,7 @@ rtrim0   trim0  0     100
 * 2.8 fF) and two clock gates (sg13g2_lgcp_1 CLK, 4.9 fF), about 21 fF.
 * Inverters of the same input capacitance stand in for them, because a flop
 * costs thirteen times the transistors for the same load.
-xcore  vdd 0 trim2 trim1 trim0 ring  ribit_core
+xcore  vdd vdd 0 trim2 trim1 trim0 ring  ribit_core
 xbuf   vdd 0 ring cco_clk            ribit_buf
 xpin1  pin1 cco_clk vdd 0            sg13g2_inv_1
 xpin2  pin2 cco_clk vdd 0            sg13g2_inv_1

@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * Analog path
 * ----------------------------------------------------------------------------
-xcore  vdd vss trim2 trim1 trim0 ring  ribit_core
+xcore  vdd vdd vss trim2 trim1 trim0 ring  ribit_core
 xbuf   vdd vss ring cco_clk            ribit_buf
 
 * ----------------------------------------------------------------------------
