@@ -34,6 +34,18 @@ def deviation_c(temps, current):
     return float(np.max(np.abs(residual)) / abs(slope))
 
 
+def slope_ppm_k(temps, current):
+    """Slope of the least-squares line over the mean current, in ppm/K."""
+    temps = np.asarray(temps, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if temps.shape != current.shape or temps.size < 2:
+        raise DataError("need two or more matching points")
+    mean = float(np.mean(current))
+    if not math.isfinite(mean) or mean <= 0:
+        raise DataError("mean current must be positive")
+    return float(np.polyfit(temps, current, 1)[0] / mean * 1e6)
+
+
 def worst_deviation_c(temps, currents):
     """Worst deviation over the codes, with the code that gives it."""
     figures = [deviation_c(temps, current) for current in currents]
@@ -101,6 +113,7 @@ def figures(folder):
         "linearity_c": worst,
         "linearity_worst_code": worst_code,
         "linearity_nominal_c": deviation_c(temps, sweep[NOMINAL_CODE]),
+        "slope_ppm_k": slope_ppm_k(temps, sweep[NOMINAL_CODE]),
         "is_ua": corner[NOMINAL_CODE] * 1e6,
         "trim_step_error_pct": trim_step_error_pct(corner),
     }

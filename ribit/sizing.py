@@ -13,13 +13,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "tables"
 
 TARGET_CURRENT = 5e-6
-UNIT_WIDTH_UM = 1.0
 TRIM_UNITS = (1, 2, 4)
 NOMINAL_CODE = 0b100
 TOTAL_UNITS = 25
 SWITCH_LIMIT = 0.005
-M1_FINGER_UM = (5.0, 2.0)
-M1_FINGERS = 4
+SWITCH_MARGIN = 1.25
+M1_FINGER_UM = (5.0, 0.5)
+M1_FINGERS = 8
+MODELS = ("rhigh", "rsil", "rppd")
 
 
 class TableError(ValueError):
@@ -85,6 +86,23 @@ def gm_over_id(rows, device, length, density):
     return float(np.interp(np.log(density), np.log(densities[order]), ratios[order]))
 
 
+def unit_sizes(choice, units):
+    """Resistance, width and length of one unit of each model in the chosen mix."""
+    full = choice["ohm_tt"] * TOTAL_UNITS / nominal_units()
+    sizes = {}
+    for model in MODELS:
+        share = choice.get(f"{model}_share")
+        if not isinstance(share, float) or not math.isfinite(share) or share < 0:
+            raise TableError(f"choice has no share of {model}")
+        if share > 0:
+            ohm = share * full / TOTAL_UNITS
+            width = float(column(units, "w_um", model=model)[0])
+            sizes[model] = (ohm, width, unit_length(units, model, ohm))
+    if not sizes:
+        raise TableError("choice holds no resistor")
+    return sizes
+
+
 def nominal_units():
     shorted = sum(units for bit, units in enumerate(TRIM_UNITS) if NOMINAL_CODE >> bit & 1)
     return TOTAL_UNITS - shorted
@@ -100,26 +118,26 @@ def main():
         print(f"sizing: {error}", file=sys.stderr)
         return 1
 
-    # resistor units
+    # resistor units, one of each type in every 4% step
     resistance = choice["ohm_tt"]
-    in_path = nominal_units()
-    unit_ohm = resistance / in_path
-    share = choice["rhigh_share"]
-    rhigh_units = round(share * in_path)
-    rppd_units = TOTAL_UNITS - rhigh_units - sum(TRIM_UNITS)
-    print(f"resistor           {choice['resistor']}, rhigh share {share:.2f}")
+    full = resistance * TOTAL_UNITS / nominal_units()
+    try:
+        sizes = unit_sizes(choice, units)
+    except TableError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    print(f"resistor           {choice['resistor']}")
     print(f"R at nominal trim  {resistance / 1e3:8.2f} kohm for {TARGET_CURRENT * 1e6:.1f} uA at tt, 27 C")
-    print(f"unit segment       {unit_ohm / 1e3:8.3f} kohm, {in_path} units in the path at 3'b100")
-    print(f"main string        {rppd_units} rppd and {rhigh_units} rhigh units")
-    print(f"trim segments      {TRIM_UNITS[0]}, {TRIM_UNITS[1]}, {TRIM_UNITS[2]} rppd units "
-          f"({', '.join(f'{u / TOTAL_UNITS:.0%}' for u in TRIM_UNITS)} of R at 3'b000)")
-    for model in ("rppd", "rhigh"):
-        length = unit_length(units, model, unit_ohm)
-        print(f"{model:5s} unit         w = {UNIT_WIDTH_UM:.2f} um, l = {length:.2f} um")
+    print(f"R at 3'b000        {full / 1e3:8.2f} kohm, {TOTAL_UNITS} steps of {full / TOTAL_UNITS / 1e3:.3f} kohm")
+    print(f"trim segments      {', '.join(str(units) for units in TRIM_UNITS)} steps "
+          f"({', '.join(f'{units / TOTAL_UNITS:.0%}' for units in TRIM_UNITS)} of R at 3'b000)")
+    for model, (ohm, width, length) in sizes.items():
+        print(f"{model:5s} unit         {ohm / 1e3:6.3f} kohm, w = {width:.2f} um, l = {length:.2f} um, "
+              f"{TOTAL_UNITS} units")
 
     # trim switches
     width, worst = switch_width(switches, resistance)
-    drawn = math.ceil(width * 2) / 2
+    drawn = math.ceil(width * SWITCH_MARGIN * 2) / 2
     print(f"trim switch        sg13_lv_nmos l = 0.13 um, w >= {width:.2f} um "
           f"(worst {worst:.0f} ohm um), drawn {drawn:.1f} um")
 
@@ -130,7 +148,7 @@ def main():
     region = "weak" if ratio > 20 else "moderate" if ratio > 8 else "strong"
     print(f"M1                 {M1_FINGERS} x sg13_lv_pmos w = {finger_w} um, l = {finger_l} um, "
           f"gm/ID = {ratio:.1f} /V ({region} inversion)")
-    print(f"bias mirror M2     1 x the M1 finger for a quarter of I_S")
+    print(f"bias mirror M2     {M1_FINGERS // 4} x the M1 finger for a quarter of I_S")
     return 0
 
 

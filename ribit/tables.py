@@ -19,14 +19,29 @@ WORKERS = 2
 LENGTHS_UM = (0.13, 0.5, 1.0, 2.0, 4.0)
 TEMPS = np.arange(0.0, 100.0 + 2.5, 5.0)
 
-# Sensing branch as drawn in ribit_isrc (M1 of four unit fingers)
-M1_WIDTH_UM = 20.0
-M1_LENGTH_UM = 2.0
-M1_FINGERS = 4
+# Sensing branch as drawn in ribit_isrc (M1 of eight unit fingers)
+M1_FINGER_UM = (5.0, 0.5)
+M1_FINGERS = 8
 TARGET_CURRENT = 5e-6
-RHIGH_SHARES = (0.0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 1.0)
-SHEET = {"rppd": 260.0, "rhigh": 1360.0}
 BRANCH_RESISTANCE = 150e3
+
+# Series mixes as shares of R, each drawn at its unit width
+MODELS = ("rhigh", "rsil", "rppd")
+SHEET = {"rppd": 260.0, "rhigh": 1360.0, "rsil": 7.0}
+UNIT_WIDTH_UM = {"rppd": 1.0, "rhigh": 4.0, "rsil": 0.5}
+UNIT_LENGTHS_UM = {"rppd": (5, 20), "rhigh": (10, 40), "rsil": (50, 200)}
+RSIL_SHARES = (0.34, 0.36, 0.38, 0.39, 0.40, 0.41, 0.42, 0.44, 0.46)
+FIRST_CUT = {"rppd": 0.7, "rhigh": 0.3}
+MIXES = ([{"rppd": 1.0}, {"rhigh": 1.0}, {"rsil": 1.0}, FIRST_CUT]
+         + [{"rhigh": round(1 - share, 2), "rsil": share} for share in RSIL_SHARES]
+         + [{"rhigh": 0.5, "rsil": 0.4, "rppd": 0.1}, {"rhigh": 0.55, "rsil": 0.35, "rppd": 0.1}])
+STRING_UNITS = 25
+
+# R at the trim extremes against R at the nominal code 3'b100
+TRIM_SCALES = {"100": 1.0, "000": 1.0 / 0.84, "111": 0.72 / 0.84}
+
+# Curvature share of the coarse error budget at the worst corner
+DEVIATION_AIM_C = 0.6
 
 
 # ----------------------------------------------------------------------------
@@ -43,8 +58,11 @@ def control(analysis, vectors, filename):
 def read_wrdata(path):
     lines = pathlib.Path(path).read_text().split("\n")
     names = lines[0].split()
-    rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
-    data = np.array(rows)
+    try:
+        rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
+        data = np.array(rows)
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: {error}") from error
     if data.ndim != 2 or data.shape[1] != len(names) or len(data) == 0:
         raise spice.SimulationError(f"{path}: unexpected wrdata layout")
     return {name: data[:, k] for k, name in enumerate(names)}
@@ -227,86 +245,147 @@ def delay_value(values, key):
 # Resistors and the sensing branch
 # ----------------------------------------------------------------------------
 
-def resistor_lines(kind, resistance, top="vb", share=0.25):
-    parts = {"rppd": [("rppd", 1.0)], "rhigh": [("rhigh", 1.0)],
-             "mix": [("rppd", 1.0 - share), ("rhigh", share)]}[kind]
-    parts = [(model, fraction) for model, fraction in parts if fraction > 0]
+def mix_label(mix):
+    return "_".join(f"{model}{round(mix[model] * 100)}" for model in MODELS if mix.get(model, 0) > 0)
+
+
+def resistor_lines(mix, resistance, top="vb", tag="", fits=None, units=1):
+    """Series string of the mix, each model in equal units; lengths from fits when given."""
+    pieces = []
+    for model in MODELS:
+        if mix.get(model, 0) > 0:
+            pieces += [(model, resistance * mix[model] / units)] * units
     lines, node = [], top
-    for k, (model, fraction) in enumerate(parts):
-        below = "0" if k == len(parts) - 1 else f"n{k}"
-        length = resistance * fraction / SHEET[model]
-        lines.append(f"xr{k} {node} {below} 0 {model} w=1u l={length:.4f}u")
+    for k, (model, ohm) in enumerate(pieces):
+        below = "0" if k == len(pieces) - 1 else f"n{tag}{k}"
+        width = UNIT_WIDTH_UM[model]
+        if fits:
+            per_um, ends = fits[model]
+            length = (ohm - ends) / per_um
+        else:
+            length = ohm / SHEET[model] * width
+        lines.append(f"xr{tag}{k} {node} {below} 0 {model} w={width}u l={length:.4f}u")
         node = below
     return lines
+
+
+def unit_fits(data):
+    """Ohm per um and ohm of the ends of each model at its unit width."""
+    fits = {}
+    for model in MODELS:
+        lengths = np.array(UNIT_LENGTHS_UM[model], dtype=float)
+        ohms = np.array([float(data[f"r_{model}_{length}"][0]) for length in UNIT_LENGTHS_UM[model]])
+        per_um, ends = np.polyfit(lengths, ohms, 1)
+        fits[model] = (float(per_um), float(ends))
+    return fits
 
 
 def resistor_deck(corner):
     text = [f"* resistor sweep at {corner}", spice.header(corner), "vr top 0 0.65"]
     vectors = []
-    for kind in ("rppd", "rhigh"):
-        text.append(f"vm_{kind} top t_{kind} 0")
-        for line in resistor_lines(kind, BRANCH_RESISTANCE, top=f"t_{kind}"):
-            text.append(line.replace("xr", f"xr_{kind}_").replace(" n0 ", f" n0_{kind} "))
-        vectors.append((f"g_{kind}", f"i(vm_{kind})/0.65"))
+    for model in MODELS:
+        text.append(f"vm_{model} top t_{model} 0")
+        text += resistor_lines({model: 1.0}, BRANCH_RESISTANCE, top=f"t_{model}", tag=f"_{model}")
+        vectors.append((f"g_{model}", f"i(vm_{model})/0.65"))
     text.append(control("dc temp 0 100 5", vectors, "resistor.txt"))
     return "\n".join(text)
 
 
-def branch_deck(corner, kind, share, resistance):
-    lines = [f"* sensing branch {kind} at {corner}", spice.header(corner), "vdd vdd 0 {vdd}"]
-    for k in range(M1_FINGERS):
-        lines.append(f"xm1{k} vb vb vdd vdd sg13_lv_pmos "
-                     f"w={M1_WIDTH_UM / M1_FINGERS}u l={M1_LENGTH_UM}u ng=1")
-    lines += resistor_lines(kind, resistance, share=share)
-    lines.append(control("dc temp 0 100 5", [("current", "-i(vdd)"), ("vbias", "v(vb)")], "branch.txt"))
+def branch_deck(corner, mix, resistances, fits):
+    """One sensing branch, own M1 and supply, for each resistance, in drawn units."""
+    width, length = M1_FINGER_UM
+    lines = [f"* sensing branch {mix_label(mix)} at {corner}", spice.header(corner),
+             ".options reltol=1e-6 abstol=1e-15"]
+    vectors = []
+    for j, resistance in enumerate(resistances):
+        lines.append(f"vdd{j} s{j} 0 {{vdd}}")
+        for k in range(M1_FINGERS):
+            lines.append(f"xm1_{j}_{k} vb{j} vb{j} s{j} s{j} sg13_lv_pmos w={width}u l={length}u ng=1")
+        lines += resistor_lines(mix, resistance, top=f"vb{j}", tag=f"_{j}_", fits=fits,
+                                units=STRING_UNITS)
+        vectors.append((f"current{j}", f"-i(vdd{j})"))
+    lines.append(control("dc temp 0 100 5", vectors, "branch.txt"))
     return "\n".join(lines)
 
 
 def unit_deck():
     lines = ["* unit resistance against length", spice.header("tt"), "vr top 0 0.5"]
     vectors = []
-    for model in ("rppd", "rhigh"):
-        for length in (5, 20):
+    for model in MODELS:
+        for length in UNIT_LENGTHS_UM[model]:
             name = f"{model}_{length}"
             lines.append(f"vm_{name} top t_{name} 0")
-            lines.append(f"x_{name} t_{name} 0 0 {model} w=1u l={length}u")
+            lines.append(f"x_{name} t_{name} 0 0 {model} w={UNIT_WIDTH_UM[model]}u l={length}u")
             vectors.append((f"r_{name}", f"0.5/i(vm_{name})"))
     lines.append(control("op", vectors, "unit.txt"))
     return "\n".join(lines)
 
 
-def series_conductance(data, share):
-    # Both sweeps hold the same total resistance, so the mix is their weighted series sum
-    return 1.0 / ((1.0 - share) / data["g_rppd"] + share / data["g_rhigh"])
+def series_conductance(data, mix):
+    # Every sweep holds the same total resistance, so a mix is their weighted series sum
+    return 1.0 / sum(share / data[f"g_{model}"] for model, share in mix.items() if share > 0)
+
+
+def relative_coefficients(temps, values):
+    """tc1 in ppm/K and tc2 in ppm/K^2 of values about 27 C."""
+    tc2, tc1, at27 = np.polyfit(temps - 27.0, values, 2)
+    return tc1 / at27 * 1e6, tc2 / at27 * 1e6
+
+
+def choose_mix(worst, weakest, aim=DEVIATION_AIM_C):
+    """Largest slope at the weakest corner within the deviation aim, else the straightest."""
+    if not worst or set(worst) != set(weakest):
+        raise ValueError("every mix needs a deviation and a slope")
+    straight = [label for label in worst if worst[label] <= aim]
+    if straight:
+        return max(straight, key=weakest.get)
+    return min(worst, key=worst.get)
+
+
+def size_branch(mix, fits):
+    """Resistance at the nominal code for TARGET_CURRENT at tt, 27 C, by three log-log secant steps."""
+    resistance = BRANCH_RESISTANCE
+    for step in range(3):
+        name = f"size_{mix_label(mix)}_{step}"
+        workdir = OUT / "runs" / name
+        spice.run(branch_deck("tt", mix, [resistance, 1.1 * resistance], fits), workdir, name=name)
+        data = read_wrdata(workdir / "branch.txt")
+        low = float(np.interp(27.0, data["temp-sweep"], data["current0"]))
+        high = float(np.interp(27.0, data["temp-sweep"], data["current1"]))
+        exponent = np.log(low / high) / np.log(1.1)
+        resistance *= (low / TARGET_CURRENT) ** (1.0 / exponent)
+    return resistance
 
 
 # ----------------------------------------------------------------------------
 # Choice record
 # ----------------------------------------------------------------------------
 
-def plot_choice(path, sweeps, summary):
+def plot_choice(path, inverse, sweeps, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 2, figsize=(8, 5), dpi=100)
+    figure, axes = plt.subplots(1, 2, figsize=(9, 5), dpi=100)
     plt.rcParams["lines.antialiased"] = False
-    colors = {"rppd": "tab:blue", "rhigh": "tab:red", "mix": "tab:green"}
-    styles = {"tt": "-", "slow": "--", "fast": ":"}
-    for (corner, kind), (temps, current) in sweeps.items():
-        _, _, residual = fit_line(temps, current)
-        slope = np.polyfit(temps, current, 1)[0]
-        axes[0].plot(temps, current * 1e6, styles[corner], color=colors[kind], lw=1.2,
-                     label=f"{kind} {corner}")
-        axes[1].plot(temps, residual / abs(slope), styles[corner], color=colors[kind], lw=1.2)
+    for label, (temps, values) in inverse.items():
+        at27 = float(np.interp(27.0, temps, values))
+        axes[0].plot(temps, values / at27, lw=1.2, label=label)
     axes[0].set_xlabel("temperature (C)")
-    axes[0].set_ylabel("branch current (uA)")
-    axes[0].legend(fontsize=7, ncol=3)
+    axes[0].set_ylabel("1/R against 1/R at 27 C, tt")
+    axes[0].legend(fontsize=7)
+
+    styles = {"tt": "-", "slow": "--", "fast": ":"}
+    for (label, corner), (temps, current) in sweeps.items():
+        slope, _, residual = fit_line(temps, current)
+        axes[1].plot(temps, residual / abs(slope), styles[corner], lw=1.2,
+                     label=f"{label} {corner}")
     axes[1].set_xlabel("temperature (C)")
-    axes[1].set_ylabel("deviation from line (C)")
+    axes[1].set_ylabel("branch current, deviation from line (C)")
     axes[1].axhline(1.0, color="gray", lw=0.6)
     axes[1].axhline(-1.0, color="gray", lw=0.6)
-    figure.suptitle(f"Sensing branch, chosen: {summary}", fontsize=10)
+    axes[1].legend(fontsize=7)
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=100, pil_kwargs={"optimize": True})
     plt.close(figure)
@@ -345,12 +424,13 @@ def main():
     for corner in corners:
         data = results[f"resistor_{corner}"]
         for j, temp in enumerate(data["temp-sweep"]):
-            rows.append([corner, float(temp), float(data["g_rppd"][j]), float(data["g_rhigh"][j])])
-    write_csv(OUT / "resistor.csv", ["corner", "temp", "g_rppd", "g_rhigh"], rows)
+            rows.append([corner, float(temp)] + [float(data[f"g_{model}"][j]) for model in MODELS])
+    write_csv(OUT / "resistor.csv", ["corner", "temp"] + [f"g_{model}" for model in MODELS], rows)
 
     data = results["unit"]
-    rows = [[model, 1.0, float(length), float(data[f"r_{model}_{length}"][0])]
-            for model in ("rppd", "rhigh") for length in (5, 20)]
+    fits = unit_fits(data)
+    rows = [[model, UNIT_WIDTH_UM[model], float(length), float(data[f"r_{model}_{length}"][0])]
+            for model in MODELS for length in UNIT_LENGTHS_UM[model]]
     write_csv(OUT / "unit.csv", ["model", "w_um", "l_um", "ohm"], rows)
 
     # delay tables
@@ -373,88 +453,83 @@ def main():
                          delay_value(values, f"d{j}_lh") * 1e12])
     write_csv(OUT / "starved.csv", ["current_ua", "load_ff", "tphl_ps", "tplh_ps"], rows)
 
-    # branch: first pass at tt sets each resistance for 5 uA
-    candidates = [("rppd", 0.0), ("rhigh", 1.0)] + [("mix", s) for s in RHIGH_SHARES
-                                                      if 0 < s < 1]
-    first = run_all([(f"trial_{kind}_{share}", branch_deck("tt", kind, share, BRANCH_RESISTANCE),
-                      "branch.txt") for kind, share in candidates])
-    resistance = {}
-    for kind, share in candidates:
-        data = first[f"trial_{kind}_{share}"]
-        current = float(np.interp(27.0, data["temp-sweep"], data["current"]))
-        resistance[(kind, share)] = BRANCH_RESISTANCE * current / TARGET_CURRENT
+    # branch: each mix sized for 5 uA at tt, 27 C and the nominal code
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sizes = list(pool.map(size_branch, MIXES, [fits] * len(MIXES)))
+    resistance = {mix_label(mix): value for mix, value in zip(MIXES, sizes)}
 
-    jobs = [(f"branch_{kind}_{share}_{corner}",
-             branch_deck(corner, kind, share, resistance[(kind, share)]), "branch.txt")
-            for kind, share in candidates for corner in corners]
+    jobs = [(f"branch_{mix_label(mix)}_{corner}",
+             branch_deck(corner, mix, [resistance[mix_label(mix)] * scale
+                                       for scale in TRIM_SCALES.values()], fits), "branch.txt")
+            for mix in MIXES for corner in corners]
     branch = run_all(jobs)
 
-    fit_rows, summary = [], {}
-    for kind, share in candidates:
-        worst = 0.0
+    fit_rows, choice_rows, worst, weakest = [], [], {}, {}
+    for mix in MIXES:
+        label = mix_label(mix)
+        worst[label], weakest[label] = 0.0, np.inf
         for corner in corners:
-            data = branch[f"branch_{kind}_{share}_{corner}"]
-            temps, current = data["temp-sweep"], data["current"]
-            slope = float(np.polyfit(temps, current, 1)[0])
-            deviation = deviation_c(temps, current)
-            worst = max(worst, deviation)
-            sensitivity = slope / float(np.mean(current))
-            fit_rows.append([kind, share, corner, resistance[(kind, share)],
-                         float(np.interp(27.0, temps, current)) * 1e6,
-                         sensitivity * 1e6, deviation])
-        summary[(kind, share)] = worst
-    write_csv(OUT / "branch_fit.csv", ["resistor", "rhigh_share", "corner", "ohm_tt",
-                                       "i27_ua", "sensitivity_ppm_per_k", "deviation_c"], fit_rows)
+            data = branch[f"branch_{label}_{corner}"]
+            temps = data["temp-sweep"]
+            deviations = [deviation_c(temps, data[f"current{j}"]) for j in range(len(TRIM_SCALES))]
+            current = data["current0"]
+            sensitivity = float(np.polyfit(temps, current, 1)[0] / np.mean(current)) * 1e6
+            worst[label] = max(worst[label], max(deviations))
+            weakest[label] = min(weakest[label], sensitivity)
+            fit_rows.append([label, mix.get("rhigh", 0.0), mix.get("rsil", 0.0), mix.get("rppd", 0.0),
+                             corner, resistance[label],
+                             float(np.interp(27.0, temps, current)) * 1e6,
+                             sensitivity, deviations[0], max(deviations)])
+            inverse = series_conductance(results[f"resistor_{corner}"], mix)
+            tc1, tc2 = relative_coefficients(results[f"resistor_{corner}"]["temp-sweep"], inverse)
+            choice_rows.append([label, mix.get("rhigh", 0.0), mix.get("rsil", 0.0),
+                                mix.get("rppd", 0.0), corner, tc1, tc2, sensitivity,
+                                deviations[0], max(deviations)])
+    write_csv(OUT / "branch_fit.csv",
+              ["resistor", "rhigh_share", "rsil_share", "rppd_share", "corner", "ohm_tt", "i27_ua",
+               "sensitivity_ppm_per_k", "deviation_c", "deviation_codes_c"], fit_rows)
 
     rows = []
-    for kind, share in candidates:
+    for mix in MIXES:
         for corner in corners:
-            data = branch[f"branch_{kind}_{share}_{corner}"]
+            data = branch[f"branch_{mix_label(mix)}_{corner}"]
             for j, temp in enumerate(data["temp-sweep"]):
-                rows.append([kind, share, corner, float(temp), float(data["current"][j]),
-                             float(data["vbias"][j])])
-    write_csv(OUT / "branch.csv", ["resistor", "rhigh_share", "corner", "temp", "current",
-                                   "vbiasp"], rows)
+                rows.append([mix_label(mix), corner, float(temp)]
+                            + [float(data[f"current{k}"][j]) for k in range(len(TRIM_SCALES))])
+    write_csv(OUT / "branch.csv", ["resistor", "corner", "temp"]
+              + [f"current_{code}" for code in TRIM_SCALES], rows)
 
-    # choice: straightest at its worst corner, with 500 ppm/K or more at every corner
-    sensitivity = {}
-    for row in fit_rows:
-        key = (row[0], row[1])
-        sensitivity[key] = min(sensitivity.get(key, np.inf), row[5])
-    sensitive = [key for key in summary if sensitivity[key] >= 500]
-    if not sensitive:
-        raise spice.SimulationError("no branch reaches 500 ppm/K at every corner")
-    chosen = min(sensitive, key=summary.get)
-    kind, share = chosen
+    chosen = choose_mix(worst, weakest)
+    mix = next(mix for mix in MIXES if mix_label(mix) == chosen)
 
-    choice_rows = []
-    sweeps = {}
-    for candidate in [("rppd", 0.0), ("rhigh", 1.0), chosen]:
-        for corner in corners:
-            data = branch[f"branch_{candidate[0]}_{candidate[1]}_{corner}"]
-            temps, current = data["temp-sweep"], data["current"]
-            sweeps[(corner, candidate[0])] = (temps, current)
-            slope = float(np.polyfit(temps, current, 1)[0])
-            inverse = series_conductance(results[f"resistor_{corner}"], candidate[1])
-            choice_rows.append([candidate[0], candidate[1], corner,
-                                float(np.polyfit(temps, inverse, 1)[0] / np.mean(inverse)) * 1e6,
-                                deviation_c(temps, inverse),
-                                slope / float(np.mean(current)) * 1e6,
-                                deviation_c(temps, current),
-                                "yes" if candidate == chosen else "no"])
+    for row in choice_rows:
+        row.append("yes" if row[0] == chosen else "no")
     DOC.mkdir(exist_ok=True)
     write_csv(DOC / "resistor_choice.csv",
-              ["resistor", "rhigh_share", "corner", "inverse_r_ppm_per_k", "inverse_r_deviation_c",
-               "branch_ppm_per_k", "branch_deviation_c", "chosen"], choice_rows,
+              ["resistor", "rhigh_share", "rsil_share", "rppd_share", "corner",
+               "inverse_r_tc1_ppm_per_k", "inverse_r_tc2_ppm_per_k2", "branch_ppm_per_k",
+               "branch_deviation_c", "branch_deviation_codes_c", "chosen"], choice_rows,
               note="generated by python3 -m ribit.tables, do not edit")
-    write_csv(OUT / "choice.csv", ["resistor", "rhigh_share", "ohm_tt", "worst_deviation_c"],
-              [[kind, share, resistance[chosen], summary[chosen]]])
-    label = kind if kind != "mix" else f"rppd with {share:.0%} rhigh"
-    plot_choice(DOC / "resistor_choice.png", sweeps,
-                f"{label}, worst deviation {summary[chosen]:.2f} C")
-    print(f"resistor choice: {label}, worst branch deviation {summary[chosen]:.2f} C")
-    return 0
+    write_csv(OUT / "choice.csv", ["resistor", "rhigh_share", "rsil_share", "rppd_share", "ohm_tt",
+                                   "worst_deviation_c", "weakest_ppm_per_k"],
+              [[chosen, mix.get("rhigh", 0.0), mix.get("rsil", 0.0), mix.get("rppd", 0.0),
+                resistance[chosen], worst[chosen], weakest[chosen]]])
 
+    inverse = {}
+    for label, shares in [(model, {model: 1.0}) for model in MODELS] + [(chosen, mix)]:
+        data = results["resistor_tt"]
+        inverse[label] = (data["temp-sweep"], series_conductance(data, shares))
+    sweeps = {}
+    for label, corners_shown in ((chosen, corners), (mix_label(FIRST_CUT), ("tt",))):
+        for corner in corners_shown:
+            data = branch[f"branch_{label}_{corner}"]
+            sweeps[(label, corner)] = (data["temp-sweep"], data["current0"])
+    plot_choice(DOC / "resistor_choice.png", inverse, sweeps,
+                f"Chosen {chosen}: worst deviation {worst[chosen]:.2f} C over corners and trim "
+                f"extremes, {weakest[chosen]:.0f} ppm/K at the weakest corner")
+    print(f"resistor choice: {chosen}, worst branch deviation {worst[chosen]:.2f} C, "
+          f"weakest slope {weakest[chosen]:.0f} ppm/K")
+    return 0
 
 
 if __name__ == "__main__":

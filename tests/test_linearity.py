@@ -59,6 +59,23 @@ def test_worst_code_in_either_order(order):
     assert code == order.index(1)
 
 
+def test_slope_known_answer():
+    # Mean of the line over 0 to 100 C is its value at 50 C
+    expected = SLOPE / (5e-6 + SLOPE * 23) * 1e6
+    assert expected == pytest.approx(1912.05, rel=1e-5)
+    assert linearity.slope_ppm_k(TEMPS, branch(0.0)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_falling_slope_is_negative():
+    expected = -SLOPE / (5e-6 - SLOPE * 23) * 1e6
+    assert linearity.slope_ppm_k(TEMPS, branch(0.0, slope=-SLOPE)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_slope_of_no_current_fails():
+    with pytest.raises(linearity.DataError):
+        linearity.slope_ppm_k(TEMPS, np.zeros_like(TEMPS))
+
+
 def test_flat_current_fails():
     with pytest.raises(linearity.DataError):
         linearity.deviation_c(TEMPS, np.full_like(TEMPS, 5e-6))
@@ -139,6 +156,9 @@ def test_main_prints_known_figures(tmp_path, monkeypatch, capsys):
     assert values["linearity_c"] == pytest.approx(END_RESIDUAL * 5e-12 / SLOPE, rel=1e-5)
     assert values["linearity_nominal_c"] == pytest.approx(END_RESIDUAL * 1e-12 / SLOPE, rel=1e-5)
     assert values["is_ua"] == pytest.approx(5.0 / 0.84, rel=1e-5)
+    # The parabola about 50 C leaves the fit's slope alone and adds 916.7 c to the mean
+    mean = 5e-6 / 0.84 + SLOPE * 23 + 1e-12 * 25.0 * 2 * 385 / 21
+    assert values["slope_ppm_k"] == pytest.approx(SLOPE / mean * 1e6, rel=1e-5)
     assert values["trim_step_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
