@@ -16,9 +16,9 @@ REFERENCE = "v(clk_ref)"
 COARSE_FULL_SCALE = 4096
 
 # Window boundaries of the bench's timeline, in s
-COARSE_WINDOW = (50e-6, 70e-6)
-FINE_WINDOW = (70e-6, 230e-6)
-EDGE_SEARCH = 1e-6
+COARSE_WINDOW = (4.6e-6, 24.6e-6)
+FINE_WINDOW = (24.6e-6, 184.6e-6)
+EDGE_SEARCH = 0.1e-6
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 

@@ -13,10 +13,14 @@ def square(time, frequency, delay=0.0, high=1.2):
     return np.where((time >= delay) & (phase < 0.5), high, 0.0)
 
 
-def waveforms(f_cco=80e6, stop=242e-6, step=1e-9):
+def waveforms(f_cco=80e6, stop=196e-6, step=1e-9):
     time = np.arange(0.0, stop, step)
     clock = square(time, f_cco, delay=0.3e-9)
-    reference = square(time, 50e3, delay=10e-6)
+    reference = square(time, 50e3, delay=4.6e-6)
+
+    # quick pulses through the reset synchroniser, as in the bench
+    for start in (4.2e-6, 4.4e-6):
+        reference[(time >= start) & (time < start + 0.1e-6)] = 1.2
     return time, clock, reference
 
 
