@@ -15,22 +15,24 @@ vbuf    vdd_buf   0 pwl(0 0 1u {vdd})
 vlogic  vdd_logic 0 pwl(0 0 1u {vdd})
 
 * ----------------------------------------------------------------------------
-* Controls
+* Controls through kit input cells
 * ----------------------------------------------------------------------------
-* Three quick clk_ref edges at 1.3, 1.5 and 1.7 us take the logic through
-* its reset synchroniser and open the first window, because three edges of
-* the 50 kHz clock would take 60 us on transistors. The next boundary at
-* 2.4 us and its read edge at 2.65 us lie inside the measured span. range is
-* strapped low, because a 1 kohm strap on a gate-only node stopped the run
-* with a time step too small.
-vref    ref_src 0 pwl(0 0 1.3u 0 1.301u {vdd} 1.4u {vdd} 1.401u 0
-+                     1.5u 0 1.501u {vdd} 1.6u {vdd} 1.601u 0
-+                     1.7u 0 1.701u {vdd} 1.9u {vdd} 1.901u 0
-+                     2.4u 0 2.401u {vdd} 2.65u {vdd} 2.651u 0)
-rref    ref_src clk_ref 1k
-vrst    rst_src 0 pwl(0 0 1.2u 0 1.201u {vdd})
-rrst    rst_src rst_n 1k
-vrange  range 0 0
+* clk_ref, rst_n and range come from kit buffers on their own supply, as a
+* chip's clock and control logic would drive them. Three quick clk_ref edges
+* at 1.3, 1.5 and 1.7 us take the logic through its reset synchroniser and
+* open the first window, because three edges of the 50 kHz clock would take
+* 60 us on transistors. The next boundary at 2.4 us and its read edge at
+* 2.65 us lie inside the measured span.
+vdrive  vdd_drive 0 pwl(0 0 1u {vdd})
+vref    ref_src   0 pwl(0 0 1.3u 0 1.3001u {vdd} 1.4u {vdd} 1.4001u 0
++                       1.5u 0 1.5001u {vdd} 1.6u {vdd} 1.6001u 0
++                       1.7u 0 1.7001u {vdd} 1.9u {vdd} 1.9001u 0
++                       2.4u 0 2.4001u {vdd} 2.65u {vdd} 2.6501u 0)
+vrst    rst_src   0 pwl(0 0 1.2u 0 1.2001u {vdd})
+vrange  range_src 0 0
+xdref   clk_ref ref_src   vdd_drive 0 sg13g2_buf_2
+xdrst   rst_n   rst_src   vdd_drive 0 sg13g2_buf_1
+xdrange range   range_src vdd_drive 0 sg13g2_buf_1
 
 * Nominal trim 3'b100
 rtrim2  vdd_core trim2 1k
@@ -50,9 +52,12 @@ xlogic  vdd_logic 0 clk_ref rst_n range cco_clk
 xout14 out14 code14 vdd_logic 0 sg13g2_inv_1
 xoutv  outv  valid  vdd_logic 0 sg13g2_inv_1
 
+* Every node gets 1 Tohm to ground, because nodes inside the cells that only
+* gates and off transistors touch left the matrix near singular and stopped
+* the run with a time step too small. The shunts draw about 1 pA a node.
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4 klu rshunt=1e12
 save v(vdd_core) v(cco_clk) v(xlogic.counter_a_stage_0__bit_q) v(xlogic.counter_b_stage_0__bit_q)
 + i(vcore) i(vbuf) i(vlogic)
 tran 1n 2.9u
