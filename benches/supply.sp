@@ -12,6 +12,9 @@
 * started from an operating point, because its DC point is metastable.
 vsupply  source 0     pwl(0 0 1u {vdd})
 rsupply  source vdd   10
+* The sensing branch ramps from its own source, so that I_S is read on its own.
+vsense   sense_src 0  pwl(0 0 1u {vdd})
+rsense   sense_src sense 10
 * Trim pins are strapped to the nominal code 3'b100.
 rtrim2   vdd    trim2 100
 rtrim1   trim1  0     100
@@ -24,7 +27,7 @@ rtrim0   trim0  0     100
 * 2.8 fF) and two clock gates (sg13g2_lgcp_1 CLK, 4.9 fF), about 21 fF.
 * Inverters of the same input capacitance stand in for them, because a flop
 * costs thirteen times the transistors for the same load.
-xcore  vdd vdd 0 trim2 trim1 trim0 ring  ribit_core
+xcore  vdd sense 0 trim2 trim1 trim0 ring  ribit_core
 xbuf   vdd 0 ring cco_clk            ribit_buf
 xpin1  pin1 cco_clk vdd 0            sg13g2_inv_1
 xpin2  pin2 cco_clk vdd 0            sg13g2_inv_1
@@ -33,51 +36,73 @@ xpin4  pin4 cco_clk vdd 0            sg13g2_inv_2
 xpin5  pin5 cco_clk vdd 0            sg13g2_inv_2
 
 * ----------------------------------------------------------------------------
-* Trim points and supply readings
+* Trim points, readings against temperature and against supply
 * ----------------------------------------------------------------------------
 * Every point is its own transient from the supply ramp, at the corner's
 * process, resistors and capacitors. The temperature and supply of each point
-* override the corner's. ribit.edges measures from 2.5 to 4 us.
+* override the corner's. The points at 0, 50 and 100 C give the reading's
+* error after the trim, which holds the curvature of both I and the ring.
+* ribit.edges measures f and I_S from 2.5 to 4 us, and
+* the power at 27 C and 1.2 V of the core, the buffer and the pin inverters.
 * The step is held to 0.1 ns, because at 0.3 ns f read 0.8% low and the two
 * halves differed by 0.007%, and reltol=1e-3 left numerical jitter above 0.05%.
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(cco_clk)
+save v(cco_clk) vsense#branch vsupply#branch
 
 * reset restores the deck's temperature, so the point's own follows it
 alterparam vdd=1.2
 reset
 option temp=20
 tran 0.1n 4u 0 0.1n
-write supply_t20.raw v(cco_clk)
+write supply_t20.raw v(cco_clk) vsense#branch vsupply#branch
 destroy all
 
 reset
 option temp=80
 tran 0.1n 4u 0 0.1n
-write supply_t80.raw v(cco_clk)
+write supply_t80.raw v(cco_clk) vsense#branch vsupply#branch
+destroy all
+
+alterparam vdd=1.2
+reset
+option temp=0
+tran 0.1n 4u 0 0.1n
+write supply_t0.raw v(cco_clk) vsense#branch vsupply#branch
+destroy all
+
+reset
+option temp=50
+tran 0.1n 4u 0 0.1n
+write supply_t50.raw v(cco_clk) vsense#branch vsupply#branch
+destroy all
+
+reset
+option temp=100
+tran 0.1n 4u 0 0.1n
+write supply_t100.raw v(cco_clk) vsense#branch vsupply#branch
 destroy all
 
 alterparam vdd=1.14
 reset
 option temp=27
 tran 0.1n 4u 0 0.1n
-write supply_v114.raw v(cco_clk)
+write supply_v114.raw v(cco_clk) vsense#branch vsupply#branch
 destroy all
 
 alterparam vdd=1.2
 reset
 option temp=27
 tran 0.1n 4u 0 0.1n
-write supply_v120.raw v(cco_clk)
+write supply_v120.raw v(cco_clk) vsense#branch vsupply#branch
 destroy all
 
 alterparam vdd=1.26
 reset
 option temp=27
 tran 0.1n 4u 0 0.1n
-write supply_v126.raw v(cco_clk)
+write supply_v126.raw v(cco_clk) vsense#branch vsupply#branch
 .endc
 
 .end
