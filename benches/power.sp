@@ -55,12 +55,14 @@ xoutv  outv  valid  vdd_logic 0 sg13g2_inv_1
 * Every node gets 1 Tohm to ground, because nodes inside the cells that only
 * gates and off transistors touch left the matrix near singular and stopped
 * the run with a time step too small. The shunts draw about 1 pA a node.
+* The step is held to 0.25 ns, so that no step spans a large part of a ring
+* edge after a quiet stretch.
 .control
 set num_threads=1
 option method=gear reltol=1e-4 klu rshunt=1e12
 save v(vdd_core) v(cco_clk) v(xlogic.counter_a_stage_0__bit_q) v(xlogic.counter_b_stage_0__bit_q)
 + i(vcore) i(vbuf) i(vlogic)
-tran 1n 2.9u
+tran 1n 2.9u 0 0.25n
 
 * span 1.9 to 2.9 us holds the boundary at 2.4 us
 let supply = 0

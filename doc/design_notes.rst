@@ -246,3 +246,61 @@ with clk_ref driven directly with 50 ps edges and the default integration
 and KLU, reached its end, so the resistive clk_ref drive into seventeen
 inverter gates is the next suspect. The power row has no figure yet and
 stays on the pending list.
+
+4.10 Mechanism of the time-step failure and its remedy
+------------------------------------------------------
+
+The deck was changed to drive clk_ref, rst_n and range from kit buffers
+(sg13g2_buf_2 and sg13g2_buf_1) on their own supply, as a chip would drive
+them. Four variants were then run one at a time from the same deck, each
+with ``signoff sim`` at tt on the first cut's core (outside CI). Their
+results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Options
+     - Result
+   * - A
+     - gear, reltol=1e-4, KLU
+     - stopped at 2.662 us, trouble at clk_ref
+   * - B
+     - A with rshunt=1e12
+     - reached its end, 49.55 uW (core 16.66, buffer 7.90, logic 25.00 uW)
+   * - C
+     - trapezoidal, reltol=1e-4, rshunt=1e12, no KLU
+     - stopped at 1.885 us, trouble at an inner logic node (xlogic.n045)
+   * - D
+     - B with gmin=1e-10
+     - stopped at 1.941 us, trouble at clk_ref
+
+Variants C and D wrote the time points reached before they stopped. In both,
+the time step had grown to 0.3 to 1 ns (the tran step caps it at 1 ns) over a
+quiet stretch between ring edges, and the failing node was not switching
+(clk_ref was static for 40 ns in D). The next point failed to converge, and
+ngspice cut the step down to 1.25e-21 s without converging. A Newton solve
+that fails even at a vanishing step means that the last accepted point was
+not a good solution, which points to a badly conditioned matrix, not to a
+fast edge. The cells' series stacks hold nodes that, with both transistors
+off, touch only gates and junctions, and the kit's PSP devices run as OSDI
+models. Their only conductance to the rest of the circuit is then the
+junction leakage. The 1 Tohm shunt that rshunt puts on every node gives
+each of them a defined conductance, and variant B reached its end. The
+shunts draw about 1 pA a node, a few nW in all. The remedy is not robust
+against every option set, because D, which added a larger gmin to B, still
+stopped. The bench keeps B's options, and a fifth variant with the time
+step held to 0.25 ns was run to test whether a shorter step makes B robust
+(Section 4.11).
+
+4.11 Time step held in the power bench
+--------------------------------------
+
+A fifth variant, E, kept B's options and held the time step to 0.25 ns
+(``tran 1n 2.9u 0 0.25n``), so that no step spans a large part of a ring
+edge after a quiet stretch. It reached its end in about 38 minutes of wall
+time on a loaded machine, against about 49 minutes for B, and gave 34.6 uW
+(core 9.10, buffer 6.61, logic 18.93 uW) on the ring of the first attempt
+of Section 3 (``signoff sim`` at tt, outside CI). The bench keeps both
+remedies. Two of two runs with them reached their end, which shows that
+they work on these circuits and not that they always will.

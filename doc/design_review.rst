@@ -10,7 +10,8 @@ Ribit design review
 ===========
 
 The plan was read by reviewers who had no part in it, and each finding below
-came with a failing case. A second read of the plan added S1 to S3. Every
+came with a failing case. A second read of the plan added S1 to S3, and a review of the first cut
+added C1 to C9. Every
 finding is listed with its severity, the fix taken and the test or run that
 covers it. Where the covering part is not built yet, the row says so and the
 part is on the pending list in ``signoff/pending``.
@@ -113,6 +114,66 @@ part is on the pending list in ``signoff/pending``.
        temperature, with the noise estimate added at a stated number of
        sigmas.
      - Model, not built yet (pending, with this rule).
+   * - C1
+     - No mix of rppd and rhigh made I(T) straight: 1.44 to 1.60 C against
+       the specification's 1.0 C.
+     - serious
+     - The string is 62% rhigh and 38% rsil by resistance, chosen by
+       ``make tables`` from the curvature of 1/R of all three poly
+       resistors. M1 is eight 5u/0.5u units.
+     - isrc bench at every trim code and corner (rows ``linearity``,
+       ``trim_step``) and its mismatch rows ``linearity_mismatch`` and
+       ``trim_step_mismatch`` with six seeds at each corner.
+   * - C2
+     - The ring passed 74% of I's slope at fast, so the coarse LSB there
+       was 0.55 C, and 1.15 C with the straighter string.
+     - serious
+     - The ring was redesigned and characterised apart from the source
+       (ring bench). Design notes, Section 3, give the attempts.
+     - Supply bench's coarse LSB (own row ``coarse_lsb``) and slope ratio
+       at every corner.
+   * - C3
+     - Supply sensitivity 0.531 C/mV at fast, 1.44 C/mV with the
+       straighter string.
+     - serious
+     - The ring's own supply coefficient offsets the source's.
+     - ``supply_sensitivity`` at every corner.
+   * - C4
+     - The power bench stopped with a time step too small, so the power
+       row had no figure.
+     - serious
+     - Controls from kit input cells, and a 1 Tohm shunt on every node
+       (design notes, Section 4.10).
+     - ``power`` and ``power_counter_active`` at tt.
+   * - C5
+     - The ring's PMOS starving devices were 5u/1u against M1's 5u/2u, so
+       the mirror drifted with temperature and process.
+     - serious
+     - Every mirror device is one of its group's unit devices, each its
+       own instance.
+     - Ratio bench (rows ``ring_ratio_drift`` and its mismatch rows).
+   * - C6
+     - CI took 52 minutes, most of it in the top bench's 40 us of reset.
+     - minor
+     - Quick clk_ref pulses through the reset synchroniser and
+       trapezoidal integration, 196 us a run.
+     - CPU table in Section 2.
+   * - C7
+     - A 441-line parser reads Yosys's gate-level Verilog.
+     - minor
+     - To be replaced by a writer from Yosys's JSON netlist.
+     - Not built yet; the power bench's cell netlist and its unit tests
+       will cover it.
+   * - C8
+     - The rppd trim segments moved the resistor mix with the code.
+     - minor
+     - The segments hold the main string's rhigh and rsil pairs.
+     - isrc bench's worst code (``linearity`` over all eight codes).
+   * - C9
+     - ``make sim`` ran about 40 minutes with no word of how long.
+     - minor
+     - The README states the time of ``make sim`` and ``make test``.
+     - README, Section 5.
 
 2. Bench CPU time
 =================
