@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps tables sizing rtl netlist build sim test pytest signoff clean
+.PHONY: all deps tables sizing rtl netlist build layout sim test pytest signoff clean
 
 all: build
 
@@ -59,6 +59,16 @@ $(BUILD)/syn/ribit_ctrl_cells.sp: $(BUILD)/syn/ribit_ctrl.v ribit/cellnet.py
 	$(PYTHON) -m ribit.cellnet $< $@
 
 build: deps rtl netlist
+
+# ----------------------------------------------------------------------------
+# Core layout from the kit's PCells
+# ----------------------------------------------------------------------------
+
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/ribit_core.py
 
 # ----------------------------------------------------------------------------
 # Whole sensor at one corner
