@@ -74,7 +74,7 @@ layout:
 # Whole sensor at one corner
 # ----------------------------------------------------------------------------
 
-sim: build
+sim: build layout
 	signoff sim signoff/ribit.toml top --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -84,7 +84,7 @@ sim: build
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

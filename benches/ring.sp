@@ -56,7 +56,9 @@ rtrim0   trim0  0      100
 * the supply ramp. ribit.edges measures from 2.5 to 4 us.
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, because the extracted core couples the rsil segments through many
+* small capacitors, which the default solver took fourteen times longer on.
+option method=gear reltol=1e-4 klu
 save v(cco_clk) vbench#branch
 
 alterparam vdd=1.2

@@ -36,7 +36,9 @@ xpin5  pin5 cco_clk vdd 0            sg13g2_inv_2
 * halves differed by 0.007%, and reltol=1e-3 left numerical jitter above 0.05%.
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, because the extracted core couples the rsil segments through many
+* small capacitors, which the default solver took fourteen times longer on.
+option method=gear reltol=1e-4 klu
 save v(cco_clk)
 tran 0.1n 7.5u 0 0.1n
 write startup.raw v(cco_clk)

@@ -48,7 +48,9 @@ xpin5  pin5 cco_clk vdd 0            sg13g2_inv_2
 * halves differed by 0.007%, and reltol=1e-3 left numerical jitter above 0.05%.
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, because the extracted core couples the rsil segments through many
+* small capacitors, which the default solver took fourteen times longer on.
+option method=gear reltol=1e-4 klu
 save v(cco_clk) vsense#branch vsupply#branch
 
 * reset restores the deck's temperature, so the point's own follows it

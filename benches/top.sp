@@ -62,7 +62,9 @@ xtop vdd 0 clk_ref rst_n range trim2 trim1 trim0
 set num_threads=1
 * Trapezoidal integration took 17% less CPU than gear on this deck, and each
 * code is judged against edges counted in the same run.
-option method=trap
+* KLU, because the extracted core couples the rsil segments through many
+* small capacitors, which the default solver took fourteen times longer on.
+option method=trap klu
 save v(xtop.cco_clk) v(clk_ref) v(vdd) v(valid)
 + v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -18,7 +18,6 @@ XPSA  rail vbiasp vdd vdd     sg13_lv_pmos w=5u    l=0.5u  ng=1    ; M1's unit, 
 XPSB  rail vbiasp vdd vdd     sg13_lv_pmos w=5u    l=0.5u  ng=1
 XPSC  rail vbiasp vdd vdd     sg13_lv_pmos w=5u    l=0.5u  ng=1
 XPSD  rail vbiasp vdd vdd     sg13_lv_pmos w=5u    l=0.5u  ng=1
-XWR   rail vss                cparasitic c=2f                      ; wire estimate until extracted
 
 * ----------------------------------------------------------------------------
 * Inverters
@@ -29,14 +28,11 @@ XWR   rail vss                cparasitic c=2f                      ; wire estima
 * chord at tt, which the two-point trim does not remove.
 XP1   n1   ring rail vdd      sg13_lv_pmos w=4.8u  l=0.13u ng=1    ; weak inversion at I_S/2, rail near 0.5 V
 XN1   n1   ring vss vss       sg13_lv_nmos w=2.4u  l=0.13u ng=1    ; half the PMOS width for about equal edges
-XW1   n1   vss                cparasitic c=1f                      ; wire estimate until extracted
 
 XP2   n2   n1   rail vdd      sg13_lv_pmos w=4.8u  l=0.13u ng=1
 XN2   n2   n1   vss vss       sg13_lv_nmos w=2.4u  l=0.13u ng=1
-XW2   n2   vss                cparasitic c=1f
 
 XP3   ring n2   rail vdd      sg13_lv_pmos w=4.8u  l=0.13u ng=1
 XN3   ring n2   vss vss       sg13_lv_nmos w=2.4u  l=0.13u ng=1
-XW3   ring vss                cparasitic c=1f
 
 .ends ribit_cco
