@@ -6,8 +6,9 @@
 Ribit design notes
 =====================
 
-Each note below records a design failure that was met while building the
-first cut, its cause and the fix. Figures name the run that produced them.
+Each note below records a design failure that was met, its cause and the
+fix, for the first cut (Sections 1 to 4) and the second (Sections 3.6 on,
+5 and 6). Figures name the run that produced them.
 
 1. Sensing current
 ==================
@@ -51,7 +52,9 @@ PMOS.
 
 The specification's linearity row (1.0 C) is not met. The best branch
 found deviates by 1.52 C at tt, 1.60 C at slow and 1.44 C at fast (isrc
-bench in the sign-off run of ``.ci/run``, all eight trim codes, schematic). Section 2 records the attempts.
+bench in the sign-off run of ``.ci/run``, all eight trim codes, schematic).
+Section 2 records the attempts. The second cut meets the row with an rhigh
+and rsil string (Section 5).
 
 1.6 Supply sensitivity at the fast corner
 -----------------------------------------
@@ -66,7 +69,7 @@ or shorter starving devices gave 0.63 to 0.71 /V. The switch strength alone
 cannot serve ss and ff together. Two ways remain open: a switch strength
 that tracks the process, or more rhigh in the resistor, which raises the
 temperature coefficient of the count against its supply coefficient. The
-row stays on the pending list.
+second cut's ring meets the row (Sections 3.9 and 3.10).
 
 2. Linearity attempts
 =====================
@@ -162,6 +165,687 @@ the logic's clock-pin load took a third of the whole-circuit run's CPU time.
 The top bench now loads cco_clk with MIM capacitors of the pins'
 capacitance, uses the default reltol with a 0.25 ns step, and counts edges
 in the same run, so its frequency error does not enter count_error_lsb.
+
+3.6 Ring coefficients at a fixed current
+----------------------------------------
+
+The ring bench (``benches/ring.sp``) feeds the ring's bias from a bench
+current source into a diode of eight M1 units, so the ring sees the mirror
+as in the core but a current that follows neither temperature nor supply.
+The current is the corner's own I_S at 27 C and 1.2 V, read from a separate
+sensing branch by an operating point before the transients. The bench
+prints the ring's own d(ln f)/dT (``temp_coeff_ppm_k``) and d(ln f)/dVDD
+(``supply_coeff_per_v``).
+
+The sensor's supply sensitivity follows from these and the sensing
+current's coefficients. With S_I and k_I the current's relative slope and
+supply coefficient, and S_R and k_R the ring's,
+
+    sensitivity = (k_I + k_R) / (S_I + S_R)
+
+in C/V. The current follows VDD - VSG, so k_I is +1.13 /V at tt (sensing
+branch current at 1.14 and 1.26 V in the supply bench at tt), and with the
+straighter resistor string S_I is only 0.8 to 1.2e-3 /K. The current alone
+therefore reads about 1.1 C/mV. A ring whose delay is C V / I over the full
+supply would have k_R = -1/VDD = -0.83 /V and S_R near 0, and would leave
+about 0.3 C/mV. The ring chosen below (Section 3.9) instead adds its own
+slope S_R of +1500 to +1800 ppm/K with k_R near 0.
+
+3.7 Starving devices at the output
+----------------------------------
+
+Moving the starving devices between switch and output, as planned against
+the charge dump of Section 3.2, made the ring too slow. M1's unit
+(5u/0.5u, eight units at 5 uA) runs in weak inversion at about
+0.13 uA per um of width, while each um of PMOS drain on the output adds
+about 1.2 fF. Hand runs of the ring with a fixed current (1.6 us,
+reltol=1e-3, outside CI) gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - f at tt, slow, fast (MHz, 20 C)
+     - d(ln f)/dT at tt
+     - d(ln f)/dVDD at tt
+   * - starving at the output, 4 x 5u/2u PMOS each stage
+     - 24.6, 19.3, 31.4
+     - +26 ppm/K
+     - +0.40 /V
+   * - starving at the output, 8 x 5u/0.5u PMOS each stage (1:1)
+     - 27.3, 19.9, 37.8
+     - +443 ppm/K
+     - +0.02 /V
+   * - starving at the output, 4 x 5u/0.5u PMOS each stage (1:2)
+     - 28.0, 20.6, 38.5
+     - +141 ppm/K
+     - -0.22 /V
+
+The frequency hardly changes with the number of units, because the load
+grows with the current. It stays near 28 MHz at tt and 20 MHz at slow,
+under the specification's 30 MHz and far from the 80 MHz that a coarse LSB
+of 0.5 C needs at this slope.
+
+3.8 Starving devices at the rails with M1's unit
+------------------------------------------------
+
+The first cut's arrangement (starving devices at the rails, switch between
+them and the output) with eight 5u/0.5u units on each side ran in the
+small-swing mode of Section 3.2 at every corner: about 1.05 GHz, with the
+ring node between 0.51 and 1.00 V, and the buffer did not toggle (hand run
+at tt, fixed current). The first cut's ring itself, with the new M1, ran at
+11.9 MHz at slow with f falling with temperature, and its frequency points
+at fast failed the 0.01% halves check (supply bench at slow and fast,
+schematic).
+
+3.9 Shared current source
+-------------------------
+
+The ring now takes its current from one source of four M1 units on a
+common rail, shared by the three inverters. The source's drains stay on the
+rail, whose voltage holds through a period, so no charge is dumped at an
+edge and the frequency follows the current. The rail settles where the
+inverters draw the source's current, near their threshold (about 0.5 V at
+tt), so the nodes swing from 0 to the rail, and the buffer's first stage is
+ratioed to restore the full swing. With the switches in weak inversion the
+rail falls with temperature, and the ring adds its own slope.
+
+The switch width sets the rail and the ring's slope. Hand runs with a fixed
+current (1.6 us, reltol=1e-3, MIM loads of 2.8 um, outside CI) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switches (p, n)
+     - Rail at tt, 80 C
+     - f at tt, 20 C
+     - d(ln f)/dT at tt, slow, fast
+     - d(ln f)/dVDD at tt
+   * - 1.2u, 0.6u
+     - 0.57 V
+     - 69.4 MHz
+     - +1092, +998, +1140 ppm/K
+     - -0.05 /V
+   * - 2.4u, 1.2u
+     - 0.52 V
+     - 61.2 MHz
+     - +1304, +1177, +1388 ppm/K
+     - -0.05 /V
+   * - 4.8u, 2.4u
+     - 0.48 V
+     - 47.7 MHz
+     - +1585, +1419, +1703 ppm/K
+     - -0.04 /V
+
+The chosen ring has 4.8u and 2.4u switches without MIM loads, which gave
+72.2 MHz and +1688 ppm/K at tt in the same runs. The MIM loads were dropped
+because the switches' gates are already most of the stage load.
+
+The ring's own slope is larger than the current's, so f's slope is 2.2 to
+3.1 times I's (``supply.slope_ratio``). The ring's slope comes from the
+rail, which follows the switches' threshold, so its curvature adds to the
+sensor's and is process dependent. Section 3.10 gives the curvature.
+
+3.10 Supply sensitivity and coarse LSB, attempts
+------------------------------------------------
+
+Each attempt below is the supply bench at the three corners on schematics
+(``signoff sim CONFIG supply --corner C``), with the sensing branch of the
+straighter string.
+
+The figures of each attempt are given in the following table, on
+schematics (``signoff sim CONFIG supply --corner C``). The trim error is the
+largest reading error at 0, 50 and 100 C after the trim at 20 and 80 C, at
+1.2 V and without quantization.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ring
+     - Sensitivity (C/mV) tt, slow, fast
+     - Coarse LSB (C) tt, slow, fast
+     - Trim error (C) tt, slow, fast
+   * - first cut
+     - starving at the rails, 2 x 5u/1u, with the new M1
+     - 0.255, 0.180, no figure
+     - f falls with temperature at slow (11.9 and 11.5 MHz at 20 and 80 C);
+       the fast points fail the 0.01% halves check
+     - not measured
+   * - 1 (chosen)
+     - shared source of four M1 units, 4.8u and 2.4u switches
+     - 0.352, 0.381, 0.332
+     - 0.252, 0.354, 0.179
+     - 3.61, 3.31, 3.85
+
+The shared-source ring meets the sensitivity target of 0.4 C/mV and the
+coarse LSB of 0.5 C at every corner, but not the stretch row's 0.3 C/mV.
+Its curvature is the open problem (Section 3.11).
+
+3.11 Curvature of the ring
+--------------------------
+
+The shared-source ring's frequency is I/(3 C V_rail), and V_rail falls
+almost linearly with temperature, so f is convex in T. The supply bench at
+tt reads 67.11, 70.48, 76.08, 82.40 and 87.09 MHz at 0, 20, 50, 80 and
+100 C, while the sensing current deviates from its straight line by only
+0.1 C over the same points. After the trim at 20 and 80 C the reading errs
+by +3.0 C at 0 C, -1.8 C at 50 C and +3.6 C at 100 C, which alone exceeds
+the specification's coarse error of 2.0 C.
+
+The curvature was measured on the ring alone with a fixed current (hand
+runs at 0, 50 and 100 C, 1.6 us, reltol=1e-3, outside CI). The bow is the
+frequency at 50 C against the mean of 0 and 100 C, in percent of f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - d(ln f)/dT at tt
+     - Bow at tt, slow, fast
+   * - shared source, 1.2u and 0.6u switches
+     - +1224 ppm/K
+     - -0.70%, -0.52%, -0.91%
+   * - shared source, 2.4u and 1.2u switches
+     - +1441 ppm/K
+     - -0.82%, -0.72%, -0.90%
+   * - per-stage full swing, cascoded 4 x 5u/0.5u source
+     - +532 ppm/K
+     - +0.91%, +1.13% (tt, slow)
+   * - per-stage full swing from a second, dense PMOS mirror, 1u/0.13u switches
+     - +169 ppm/K
+     - +0.30%, +0.34%, +0.15%
+   * - per-stage full swing from a second, dense PMOS mirror, 2u/0.13u switches
+     - -40 ppm/K
+     - +0.27%, +0.37%, +0.07%
+
+With S_f near 1000 to 2600 ppm/K, a bow of 0.3% is already about 2 C over
+0 to 100 C, so every ring tried bends more than the error budget's 0.3 C
+allows. The shared-source ring bends the most but is the only one that
+meets the supply sensitivity: the full-swing rings with a dense second
+mirror gave d(ln f)/dVDD of only -0.02 to -0.25 /V at tt, which leaves
+about 0.9 C/mV. Reducing the shared ring's own slope reduces its bow
+roughly with the square of the slope but raises the sensitivity past
+0.5 C/mV. The row on the trim error stays open.
+
+3.12 Ring current against I_S
+-----------------------------
+
+The ratio bench (``benches/ratio.sp``) holds the ring output low through
+1 kohm, so that the whole current of the ring's source leaves through the
+holding source, and sweeps temperature from 0 to 100 C in DC. It prints the
+mean ratio against its nominal (four units against eight, 0.5), its
+largest deviation from its own mean (``ratio_drift_pct``) and its largest
+deviation from nominal (``ratio_error_pct``). The following table gives the
+figures on schematics, with six mismatch samples at each corner
+(``signoff sim CONFIG ratio --corner C --samples 6``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Mean ratio over nominal
+     - Drift (%)
+     - Error (%)
+   * - tt, slow, fast, no mismatch
+     - 1.042, 1.026, 1.059
+     - 0.16, 0.35, 0.17
+     - 4.3, 3.0, 6.1
+   * - 18 mismatch samples, range
+     - 1.017 to 1.083
+     - 0.05 to 0.54
+     - 2.1 to 8.9
+   * - source of 4 x 10u/1u (W/L as M1, L not M1's), tt
+     - 1.294
+     - 4.90
+     - 35.8
+   * - source of 4 x 5u/1u, tt
+     - 0.670
+     - 5.13
+     - 35.7
+
+The nominal ratio is 4% high because the ring's source sits at about
+0.75 V of drain voltage against the diode's 0.4 V. A source that is not
+M1's unit drifts by about 5% over temperature, ten times the worst
+mismatch sample, so a drift limit of 1% separates the two.
+
+3.13 Crossings
+--------------
+
+The supply and startup benches were run once at crossings of the
+specification's ranges, on schematics, outside CI. The supply bench sets its
+own temperatures and supplies, so its crossing is set by process and
+passives alone, and ff at 1.14 V with bcs passives equals the fast corner
+there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up (us), f (MHz)
+     - Sensitivity (C/mV)
+     - Coarse LSB (C)
+   * - ff, bcs, 1.14 V, 100 C
+     - 0.084, 119.9
+     - as fast, 0.332
+     - as fast, 0.179
+   * - ss, bcs, 1.14 V, 0 C
+     - 0.127, 65.9
+     - 0.462
+     - 0.290
+   * - ff, wcs, 1.26 V, 100 C
+     - 0.117, 94.3
+     - 0.274
+     - 0.216
+   * - sf, typical passives, 1.14 V, 0 C
+     - 0.147, 65.4
+     - 0.356
+     - 0.249
+   * - fs, typical passives, 1.26 V, 100 C
+     - 0.108, 88.3
+     - 0.348
+     - 0.254
+
+Every crossing starts and meets the specification's 0.5 C/mV. The ss
+transistors with bcs passives miss the design target of 0.4 C/mV
+(0.462 C/mV), because the lower resistance moves I_S up to 5.9 uA and its
+slope down to 878 ppm/K. The crossings' supply runs were made before the
+points at 0, 50 and 100 C were added, so they have no trim error.
+
+3.14 Buffer input
+-----------------
+
+The ring's nodes swing from 0 to the rail (0.44 to 0.58 V over the
+corners at 80 C), so the buffer's first stage was changed from a
+long-channel inverter to a ratioed one, a 1u/0.13u NMOS against a 0.3u/1u
+PMOS. Core, buffer and the five pin inverters draw 17.2 uW at tt, 1.2 V and
+27 C (supply bench, ``power_v120_uw``), 12.3 uW at ss and 25.5 uW at ff, both
+at 1.2 V and 27 C.
+
+3.15 Ring with NMOS-starved edges
+---------------------------------
+
+The ring replaces the shared-rail ring of Section 3.9, whose f goes as
+1/V_rail and bends by 3.3 to 3.9 C after the trim. Each of its three stages
+discharges a MIM load through an NMOS switch and eight starving units at the
+ground rail, and recharges it through an unstarved PMOS switch. Two
+balanced inverters restore each load's edge, so a load falls from VDD to
+about VDD/2 before the next stage switches, and the ring holds nine
+inversions. Only the starved edges are slow, so f is about
+I / (3 C (VDD - V_trip)).
+
+The starving devices are mirrored from M3, a diode of three NMOS units in
+ribit_bias that M2 (two of M1's PMOS units) feeds from VBIASP. M3 and the
+starving devices share one unit, 0.5u/4u sg13_lv_nmos, so a stage carries
+8/3 of M2's I_S/4, that is 2/3 I_S. The unit runs at 0.83 uA/um with a
+gm/ID of about 12 /V (``python3 -m ribit.sizing_osc``), in moderate rather
+than strong inversion, with VGS of 0.39 V at tt.
+
+The devices chosen and the reason for each size are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - M2
+     - 2 x 5u/0.5u PMOS
+     - M1's unit, so I_S/4 follows I_S at every corner
+   * - M3
+     - 3 x 0.5u/4u NMOS
+     - the starving unit, 0.42 uA each
+   * - starving devices
+     - 8 x 0.5u/4u NMOS a stage
+     - 3.3 uA a stage at tt, small drains next to the load
+   * - switches
+     - 1u/0.13u PMOS and NMOS
+     - short, fully on before a slow edge starts
+   * - load
+     - cap_cmim 4u x 4u and 1 fF of wire
+     - about 25 fF, several times the drains it shares charge with
+   * - restoring inverters
+     - 0.6u and 0.3u, l = 0.13u
+     - trip near VDD/2 and a short delay on a slow input
+   * - buffer
+     - 0.6u/0.3u, then 2.4u/1.2u
+     - the ring swings rail to rail, so no ratioed first stage
+
+3.16 Charge sharing at the starving drains
+------------------------------------------
+
+With the starving devices at the ground rail, their drains (node x) are
+discharged while the switch is off. When the switch closes, the load shares
+its charge with x, which rises to about VDD - V_tn of the switch. The load
+steps down by 0.34 V before its slow edge (first hand run, four 0.5u/4u
+units and a 2.8 um MIM, tt, 20 C). The step follows V_tn and so falls
+linearly with temperature, and f, which goes as 1/(VDD - step - V_trip),
+is convex in T in the same way as the shared-rail ring. Hand runs with a
+fixed current (``build/work_ring2/explore.py``, 1.6 us, reltol=1e-3,
+0.1 ns step, outside CI) gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ring
+     - f at 20 C (MHz)
+     - d(ln f)/dT
+     - d(ln f)/dVDD
+     - Bow
+   * - A
+     - 4 x 0.5u/4u, 1u switches, 2.8 um MIM
+     - 109.3
+     - +900 ppm/K
+     - -0.53 /V
+     - -0.99%
+   * - L
+     - 4 x 0.3u/2.4u, 0.5u NMOS switch, 2.8 um MIM
+     - 91.3
+     - +595 ppm/K
+     - -0.31 /V
+     - -0.28%
+   * - K
+     - 8 x 0.5u/4u, M3 of two, 4 um MIM
+     - 135.7
+     - +1091 ppm/K
+     - -0.26 /V
+     - -0.24%
+   * - O (chosen)
+     - 8 x 0.5u/4u, M3 of three, 4 um MIM
+     - 91.8
+     - +1001 ppm/K
+     - -0.39 /V
+     - -0.43%
+
+The bow is f at 50 C against the mean of 0 and 100 C, at tt. A larger load
+against the same drains halves the step and the bow, but not to the 0.1%
+that the trim error budget needs (Section 3.19). These figures were made
+with a 0.1 ns step, which Section 3.18 shows to be too coarse, so the bows
+carry an error of about 0.3%.
+
+3.17 Starving devices at the output
+-----------------------------------
+
+Putting the starving devices between the load and the switch, with the
+switch at the ground rail, removes the step of Section 3.16, and the bow
+fell to -0.07 to +0.25% in the same hand runs. The ring then loses its
+supply coefficient. The load is kicked about 0.3 V above VDD when the
+stage's input rises, and the starving devices' current grows with their
+drain voltage, so d(ln f)/dVDD was only -0.02 to -0.19 /V, which leaves
+about 1.1 C/mV. Its own slope was also negative (-5 to -524 ppm/K), which
+raises the coarse LSB past 0.6 C at the fast corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ring
+     - f at 20 C (MHz)
+     - d(ln f)/dT
+     - d(ln f)/dVDD
+     - Bow
+   * - F
+     - 4 x 0.5u/4u, 2 um MIM
+     - 88.1
+     - -404 ppm/K
+     - -0.02 /V
+     - +0.25%
+   * - H
+     - 4 x 0.3u/8u, 2 um MIM
+     - 75.7
+     - -5 ppm/K
+     - -0.02 /V
+     - -0.40%
+   * - J
+     - as F, 0.3u PMOS and 0.5u NMOS switches
+     - 86.1
+     - -322 ppm/K
+     - -0.03 /V
+     - +0.12%
+
+3.18 Time step of the transient benches
+---------------------------------------
+
+The first supply runs of the chosen ring (``signoff sim CONFIG supply``,
+0.1 ns step) failed their own settling check at every corner, because the
+period jittered by 76 ps rms (0.7%) from one cycle to the next at tt. The
+jitter is numerical. Single hand runs at tt and 20 C gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Mean period
+     - Period jitter (rms)
+     - CPU time
+   * - 0.1 ns
+     - 10.891 ns
+     - 71.0 ps
+     - 14 s
+   * - 0.05 ns
+     - 10.828 ns
+     - 9.0 ps
+     - 25 s
+   * - 0.02 ns
+     - 10.787 ns
+     - 1.7 ps
+     - 47 s
+   * - 0.01 ns
+     - 10.825 ns
+     - 1.6 ps
+     - 90 s
+
+A tighter charge tolerance (chgtol=1e-18) changed nothing. The supply,
+startup and ring benches now step at 0.05 ns, which jitters by 9 ps and
+reads the period within 0.03% of 0.01 ns. The spread of 0.4% between 0.02
+and 0.01 ns is still larger than the figures of the trim error need, so a
+step study at every corner remains open.
+
+3.19 Frequency locked to the time grid
+--------------------------------------
+
+The supply runs at 0.05 ns (``signoff sim CONFIG supply --corner C``,
+schematic) still fail their own settling check at every corner, and their
+frequency points cannot be trusted. Several points read a period of an
+exact multiple of 0.1 ns with no jitter at all (101.01, 95.24 and
+105.26 MHz at tt, 63.29 MHz at two points of slow, 153.85 and 147.06 MHz at
+fast), while the other points jitter by 4 to 38 ps rms. The charge sharing
+of Section 3.16 settles within one step, so the start of each slow edge
+falls on the step grid, and the ring locks to it. Moving trtol from 7 to 1
+in a hand run moved the period by 0.4%, and a 0.4% error in one point is
+about 2 C of reading at the slope of this ring, so the trim errors below
+reflect the grid as much as the ring.
+
+The figures evaluated from the bench's own raw files with ``ribit.edges``
+(its settling check left out, because it fails) are given in the following
+table. The post-processing of the bench itself gave no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at 20, 80 C (MHz)
+     - Sensitivity (C/mV)
+     - Coarse LSB (C)
+     - Trim error (C)
+     - Slope ratio
+     - Power (uW)
+   * - tt
+     - 89.68, 101.01
+     - 0.366
+     - 0.265
+     - 2.53 (+1.65, -0.58, +2.53)
+     - 1.93
+     - 32.4
+   * - slow
+     - 59.00, 67.91
+     - 0.416
+     - 0.337
+     - 2.10 (+2.10, -1.10, +1.96)
+     - 1.97
+     - 21.7
+   * - fast
+     - 140.75, 153.85
+     - 0.350
+     - 0.229
+     - 6.72 (-0.32, -1.09, +6.72)
+     - 1.84
+     - 51.9
+
+The errors are at 0, 50 and 100 C. The ring meets the supply sensitivity
+target and the coarse LSB at every corner. Its own supply coefficient is
+-0.41 /V at tt (total d(ln f)/dVDD of +0.72 /V less the current's
++1.13 /V), about half of the -0.83 /V of an ideal C VDD / I delay, and its
+own slope of +950 ppm/K comes from the charge sharing. The power is 32 uW
+at tt against the aim of about 20 uW, because the four-um loads need
+3.3 uA a stage at 90 MHz.
+
+The trim error misses 0.9 C at every corner, and the row stays open. The
+ring's own bow (Section 3.16) and the grid locking are the two known
+causes, and the grid locking must be removed first, so that the bow can be
+measured.
+
+3.20 Starving current against I_S
+---------------------------------
+
+The ratio bench holds the ring output high through 100 ohm, so stage 1's
+switch is on, and holds that stage's load at 0.9 V, the middle of its slow
+edge, through a bench source on the internal node. The source then carries
+the current of the stage's eight starving units, nominally 2/3 I_S. The
+bench sweeps temperature from 0 to 100 C in DC. The figures on schematics,
+with six mismatch samples at each corner
+(``signoff sim CONFIG ratio --corner C --samples 6``), are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Mean ratio over nominal
+     - Drift (%)
+     - Error (%)
+   * - tt, slow, fast, no mismatch
+     - 1.123, 1.089, 1.151
+     - 0.17, 0.46, 0.71
+     - 12.5, 9.4, 15.9
+   * - 18 mismatch samples, range
+     - 1.072 to 1.203
+     - 0.06 to 1.40
+     - 7.9 to 21.8
+
+The ratio is 9 to 15% high because the mirror's devices see different
+drain voltages. M2 sits at about 0.8 V against M1's 0.35 V, and the
+starving units at about 0.8 V against M3's 0.39 V, and both units are short
+for their current. The drift misses 1% in three fast samples (1.40% at
+worst), and the error misses the project's 15% at every corner with
+mismatch. A cascode or longer units are the next step, and neither was
+tried.
+
+3.21 Start-up
+-------------
+
+The startup bench (``signoff sim CONFIG startup --corner C``, schematic,
+0.05 ns step) gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling after the ramp (us)
+     - f (MHz)
+     - Halves (%)
+   * - tt
+     - 0.157
+     - 91.02
+     - 0.0000023
+   * - slow
+     - 0.256
+     - 52.34
+     - 0.0085
+   * - fast
+     - 0.099
+     - 164.46
+     - 0.00037
+
+The slow corner's halves of 0.0085% are close to the 0.01% limit, because
+of the grid locking of Section 3.19. At the crossings the same bench gave
+0.134 us and 93.83 MHz (ss, bcs passives, 1.14 V, 0 C) and 0.130 us and
+91.29 MHz (ff, wcs passives, 1.26 V, 100 C) and 0.134 us and 157.61 MHz
+(ff, bcs passives, 1.14 V, 100 C), with halves under 0.0004%.
+
+3.22 Crossings
+--------------
+
+The supply bench was run once at two crossings on schematics, outside CI.
+The supply bench sets its own temperatures and supplies, so ff at 1.14 V
+and 100 C with bcs passives equals the fast corner there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f at 20, 80 C (MHz)
+     - Sensitivity (C/mV)
+     - Coarse LSB (C)
+     - Trim error (C)
+     - Power (uW)
+   * - ss, bcs
+     - 106.38, 121.21
+     - 0.507
+     - 0.202
+     - 1.84
+     - 33.9
+   * - ff, wcs
+     - 76.13, 85.40
+     - 0.252
+     - 0.324
+     - 3.91
+     - 35.1
+
+The ss crossing with bcs passives misses the specification's 0.5 C/mV
+(0.507 C/mV), because its lower resistance raises I_S and lowers its slope
+to 878 ppm/K, as in Section 3.13. It is the only supply run of this ring
+whose points all passed the bench's own settling check, and its figures are
+the bench's. The ff crossing with wcs passives failed the settling check,
+and its figures were evaluated as in Section 3.19. Process and passives
+move f from 76 to 106 MHz between the two crossings, inside the code range
+of 20.5 to 184 MHz.
+
+3.23 Attempts at the trim error
+-------------------------------
+
+Each attempt at the trim error row (at most 0.9 C) is given in the
+following table, with the run that made it. Attempts 1 and 2 are the first
+attempt's (Section 3.10).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Ring
+     - Trim error (C) tt, slow, fast
+     - Run
+   * - 1
+     - shared source of four M1 units
+     - 3.61, 3.31, 3.85
+     - supply bench, 0.1 ns step, schematic
+   * - 2
+     - NMOS-starved edges, 0.1 ns step
+     - no figure, the settling check failed (tt read 4.41, 3.36, 3.10
+       from the raw files)
+     - supply bench, 0.1 ns step, schematic
+   * - 3
+     - NMOS-starved edges, 0.05 ns step
+     - 2.53, 2.10, 6.72, the settling check failed
+     - supply bench, 0.05 ns step, schematic
+
+The ring of Section 3.9 stays in the design, because it meets the supply
+sensitivity and this one does not improve the trim error. The row stays
+open. The ring's own bow from the charge sharing
+(Section 3.16) and the grid locking (Section 3.19) are both larger than
+the row allows.
 
 4. Conversion logic
 ===================
@@ -304,3 +988,320 @@ time on a loaded machine, against about 49 minutes for B, and gave 34.6 uW
 of Section 3 (``signoff sim`` at tt, outside CI). The bench keeps both
 remedies. Two of two runs with them reached their end, which shows that
 they work on these circuits and not that they always will.
+
+5. Sensing current, second cut
+==============================
+
+5.1 Design
+----------
+
+The sensing branch is a diode PMOS M1 of eight 5u/0.5u units in series with
+a string of 25 steps. Each step is one rhigh unit (w = 4 um, l = 14.36 um,
+5.02 kohm) and one rsil unit (w = 0.5 um, l = 227.3 um, 3.08 kohm), so the
+string holds 62% rhigh and 38% rsil by resistance at every trim code. The
+trim shorts 4, 2 and 1 steps (16%, 8% and 4% of R at 3'b000) at the ground
+end through 2.5u/0.13u NMOS switches. R is 170.1 kohm at the nominal code
+3'b100, for I_S = 5.0 uA at tt, 1.2 V and 27 C. The worst switch
+on-resistance from the tables (1539 ohm um at l = 0.13 um, every corner,
+0 to 100 C) is 616 ohm for 2.5 um, 0.36% of R.
+
+The unit device shared with M2 and the ring's PMOS starving devices is one
+5u/0.5u finger. 
+
+5.2 Resistor choice
+-------------------
+
+``python3 -m ribit.tables`` sweeps 1/R(T) of rppd, rhigh and rsil at tt,
+slow and fast, then simulates the sensing branch with M1 as drawn for each
+series mix, sized for 5 uA at tt and 27 C and drawn in 25 units of each
+type, at the nominal R and at the R of 3'b000 and 3'b111. The table below
+holds the worst deviation over those three codes and the slope at the
+nominal code, from the last run of that command. The choice is the
+mix with the largest slope at its weakest corner among those whose worst
+deviation stays within 0.6 C, the curvature share of the coarse error
+budget. The results are in doc/resistor_choice.csv and .png, both
+generated by that command.
+
+============================  ========  ========  ========  ==========================
+Mix (by resistance)           tt        slow      fast      Slope tt, slow, fast
+============================  ========  ========  ========  ==========================
+rppd alone                    1.91 C    1.92 C    1.91 C    689, 808, 591 ppm/K
+rhigh alone                   3.09 C    3.18 C    3.01 C    3062, 3187, 2952 ppm/K
+rsil alone                    6.05 C    6.31 C    5.86 C    -1929, -1795, -2039 ppm/K
+rhigh 30%, rppd 70%           1.26 C    1.42 C    1.12 C    1377, 1559, 1194 ppm/K
+rhigh 66%, rsil 34%           0.41 C    0.73 C    0.16 C    1235, 1466, 967 ppm/K
+rhigh 64%, rsil 36%           0.29 C    0.62 C    0.29 C    1133, 1366, 862 ppm/K
+rhigh 62%, rsil 38%           0.19 C    0.52 C    0.42 C    1030, 1266, 757 ppm/K
+rhigh 60%, rsil 40%           0.09 C    0.43 C    0.52 C    929, 1166, 654 ppm/K
+rhigh 58%, rsil 42%           0.17 C    0.35 C    0.61 C    828, 1066, 552 ppm/K
+rhigh 54%, rsil 46%           0.28 C    0.25 C    0.65 C    627, 867, 351 ppm/K
+rhigh 50, rsil 40, rppd 10%   0.16 C    0.42 C    0.31 C    713, 940, 459 ppm/K
+============================  ========  ========  ========  ==========================
+
+The chosen mix is 62% rhigh and 38% rsil. Every mix from 66% to 54% rhigh
+meets the design target of 0.8 C. More rsil straightens tt and slow but
+flattens the fast corner, where the slope matters most for the count. The
+1/R of the chosen mix has tc1 = +323 ppm/K and tc2 = -1.39 ppm/K2 at tt
+(concave), which cancels the convex VDD - VSG(T) of M1.
+
+5.3 M1 sweep
+------------
+
+M1 was swept with a scratch script of one branch (single rhigh and rsil
+pieces at nominal-sheet lengths, 5 uA at tt and 27 C, R scaled for codes
+000 to 111, kit models, DC sweep 0 to 100 C at the default solver
+tolerance, Section 2.3). The figures are the worst
+deviation at the nominal code and the slope there, in the following table
+(rsil share 40% unless named).
+
+===================  ================  ================  ================
+M1                   tt                slow              fast
+===================  ================  ================  ================
+4 x 5u/2u            0.43 C, 786       0.75 C, 1006      0.18 C, 527
+4 x 5u/1u            0.35 C, 888       0.68 C, 1114      0.29 C, 623
+4 x 5u/0.5u          0.31 C, 984       0.65 C, 1215      0.35 C, 714
+8 x 2.5u/0.5u        0.29 C, 988       0.64 C, 1219      0.37 C, 717
+8 x 5u/0.7u          0.30 C, 1011      0.64 C, 1245      0.35 C, 739
+8 x 5u/0.5u          0.30 C, 1054      0.64 C, 1290      0.37 C, 780
+12 x 5u/0.5u         0.30 C, 1092      0.64 C, 1331      0.38 C, 816
+16 x 5u/0.5u         0.31 C, 1119      0.64 C, 1358      0.38 C, 840
+8 x 5u/1u, rsil 41%  0.27 C, 918       0.60 C, 1150      0.39 C, 647
+8 x 5u/0.5u, 41%     0.25 C, 1005      0.59 C, 1241      0.43 C, 729
+===================  ================  ================  ================
+
+Slopes are in ppm/K. The shorter and wider M1 moves deeper into weak
+inversion (gm/ID = 26 /V at 8 x 5u/0.5u), and its slope at the fast corner
+grows from 527 to 780 ppm/K. Beyond eight units the gain is small (816 and
+840 ppm/K for 12 and 16), while the gate area on VBIASP and the number of
+matched units grow. The curvature hardly depends on M1. I_S of 4, 5 and
+6 uA gave the same deviation within 0.01 C and slopes of 799, 780 and
+764 ppm/K at fast. I_S stays at 5 uA, because the power budget holds it and
+the rsil serpentine (25 x 227 um at 0.5 um) grows as 1/I_S.
+
+5.4 Results
+-----------
+
+The isrc bench instantiates ribit_core once per trim code, each on its own
+vdd_sense source, and sweeps temperature from 0 to 100 C. The figures at the
+three corners are given in the following table (schematic,
+``signoff sim signoff/ribit.toml isrc --corner tt,slow,fast``).
+
+=============================  ========  ========  ========
+Figure                         tt        slow      fast
+=============================  ========  ========  ========
+linearity_c (worst code)       0.172 C   0.503 C   0.455 C
+linearity_nominal_c            0.163 C   0.499 C   0.422 C
+slope_ppm_k                    1027      1263      753
+is_ua                          4.99      3.55      7.38
+trim_step_error_pct            7.70%     7.31%     9.36%
+=============================  ========  ========  ========
+
+With six fixed-seed mismatch samples at each corner
+(``signoff sim ... isrc --samples 6 -j 2``, schematic), linearity_c lies
+between 0.179 and 0.185 C at tt, 0.511 and 0.515 C at slow and 0.445 and
+0.450 C at fast. trim_step_error_pct reaches 14.6%, 14.9% and 15.1%.
+
+The bench was also run once at eleven crossings of the specification's
+ranges (corners added in a private copy of the configuration, schematic).
+Every one meets both rows, as listed in the following table.
+
+===============================  ===========  =========  =======  =========
+Process, passives, VDD, T        linearity_c  slope      is_ua    trim step
+===============================  ===========  =========  =======  =========
+ss, wcs, 1.14 V, 100 C           0.503 C      1263       4.03     8.93%
+ss, bcs, 1.14 V, 0 C             0.313 C      950        5.33     9.09%
+ss, bcs, 1.26 V, 100 C           0.181 C      813        6.70     9.75%
+ff, bcs, 1.14 V, 100 C           0.138 C      867        6.54     10.24%
+ff, bcs, 1.26 V, 0 C             0.455 C      753        6.84     7.73%
+ff, wcs, 1.26 V, 100 C           0.106 C      1064       5.05     7.64%
+ff, wcs, 1.14 V, 0 C             0.304 C      1178       3.98     6.82%
+tt, wcs, 1.14 V, 0 C             0.402 C      1220       3.76     7.01%
+tt, bcs, 1.26 V, 100 C           0.319 C      784        7.03     9.46%
+sf, typ, 1.14 V, 100 C           0.242 C      1072       5.17     9.27%
+fs, typ, 1.26 V, 0 C             0.102 C      984        5.06     6.99%
+===============================  ===========  =========  =======  =========
+
+The temperature sweep is the same at every corner temperature, so the
+corner's temperature moves only is_ua and the trim step.
+
+5.5 Rppd trim segments move the mix with the code
+-------------------------------------------------
+
+With an rhigh and rsil main string and the first cut's rppd trim segments,
+the branch met 0.65, 0.84 and 0.50 C at the nominal code but 0.90 to 1.00 C
+at 3'b000, because the segments' share of R changes with the code. The
+segments now hold the main string's steps, one rhigh and one rsil unit
+each, and every code meets 0.8 C.
+
+5.6 Table branch drawn as one piece per type
+--------------------------------------------
+
+The first table branch drew each type as one resistor at its nominal sheet
+resistance. For 59% rhigh and 41% rsil it gave 0.46 C and 699 ppm/K at
+fast, where the isrc bench gave 0.60 C and 602 ppm/K for the netlist's 25
+units of each. The effective width and the ends of each unit shift the
+real share. The table branch is now drawn in 25 units of each type, with
+lengths from the unit-resistance fits, as in the netlist.
+
+5.7 Solver tolerance in the table sweeps
+----------------------------------------
+
+The table sweeps at the default tolerance showed a kink at 0 C (0.23 C
+against 0.13 C with tighter settings, 61% rhigh). The residue of the fit is
+about 1e-4 of the current. The branch decks of the tables and the isrc
+bench now set reltol = 1e-6 and abstol = 1e-15. The bench's figures moved
+by less than 0.001 C, and the tables' choice moved from 39% to 38% rsil.
+
+5.8 Trim step under mismatch
+----------------------------
+
+With rhigh units of 2u/6.86u (string of 61% rhigh) the trim step error
+reached 18.4%, 19.1% and 18.0% at tt, slow and fast over six mismatch
+samples. The kit's rhigh sheet mismatch (5%, against 1.2% for rsil) falls
+with the unit's area. Units of 4u/14.12u halved the spread of I_S and
+brought the worst to 15.0%, and the final string (4u/14.36u) gives 15.1%.
+Note that the bench draws each code on its own core, so each code has its
+own mismatch. The figure therefore holds the difference between two whole
+strings and two M1, which a single core does not see, and it overstates
+the step error of a drawn core.
+
+5.9 First candidate of the segment fault
+----------------------------------------
+
+Drawing only the rsil units of the 16% segment as rhigh units (string of
+61% rhigh) moved linearity to 0.60, 0.90 and 0.51 C at tt, slow and fast, inside the row's
+1.0 C, while the trim step row failed (123% at slow). The planted fault now
+draws the rsil unit of all three segments as the rhigh unit, which gives
+0.97, 1.24 and 0.63 C, so the linearity row fails at slow while the clean
+design gives 0.50 C there.
+
+6. Core layout
+==============
+
+The core is drawn by ``layout/ribit_core.py`` (``make layout``) from the
+kit's PCells into ``build/layout/ribit_core.gds``. The script reads every
+device, its size and its nets from the instance lines of
+``circuits/ribit_core.sp`` and its three blocks, so a new unit size or count
+needs no edit of the script. Rows are stacked from the bottom: the resistor
+string (folded into two rows), the trim switches, the ring's switches, the
+NMOS group and the PMOS group. Every MOS column carries its own ntap1 or
+ptap1. Source, drain and tie go up to Metal2 tracks above their row and the
+gate goes down to tracks below it. A net that leaves its row runs on a
+vertical Metal3 trunk just right of the rows it joins, and every port is
+labelled on its trunk.
+
+The matched groups are ordered by the drain of each unit, so that every
+current copy is centred on its own. The PMOS group holds M1's eight units
+and M2's two in the order M1 M1 M2 M1 M1 M1 M1 M2 M1 M1, with one dummy at
+each end. The NMOS group holds M3's three units and the 24 starving units of
+the three ring stages (S1 to S3), mirrored about the middle M3 unit and
+folded into two rows, which keeps it symmetric about its centre point.
+The resistor units alternate rhigh and rsil in chain order, with one dummy
+unit on each side of each row. Every rsil unit is drawn as five serial
+segments of 45.46 um. The ring's MIM loads are stacked over the ring's row
+and the bias MIMs over the resistor string, each stack just left of the
+trunks of its nets.
+
+The script was run on three sets of netlists while the ring was being
+redesigned, with no edit for the change of sizes and counts: the first cut
+(92 devices), a ring starved from a shared PMOS rail (72 devices) and the
+present NMOS-starved ring with a buffer in each stage (113 devices). Each
+gave zero DRC errors and an LVS match.
+
+6.1 Generated nBuLay under wide wells
+-------------------------------------
+
+The first DRC run gave 34 NBL.a, 10 NBL.c and 10 NBL.d errors (signoff
+run of a private copy of the core's configuration, ``--only drc``). The
+kit's deck grows nBuLay inside every NWell wider than 3 um (NWell shrunk by
+1.5 um and grown by 0.5 um), and the ntap1 PCell draws its own nBuLay. The
+two left a notch 0.55 um wide, and the grown layers of neighbouring wells
+on different nets were closer than 3.2 um. The well now reaches 1.24 um past
+the ntap1 on its left and lower sides, so that the tie's nBuLay lies inside
+the grown one, which also keeps 2.0 um between wells clear of NBL.c and NBL.d.
+
+6.2 A drawn nBuLay fill made a pnp
+----------------------------------
+
+Filling the notch with drawn nBuLay instead made DRC pass but broke LVS.
+Magic read P+ Activ over drawn nBuLay as a pnpMPA and lost three PMOS
+bodies. The fill was removed in favour of the wider well (Section 5.1).
+
+6.3 Metal4 area in the MIM via stacks
+-------------------------------------
+
+A single-via stack from Metal3 to Metal5 leaves 0.058 um2 of Metal4 against
+M4.d (0.144 um2). The MIM stacks use 2 x 2 vias.
+
+6.4 Ideal wire loads refused by LVS
+-----------------------------------
+
+``signoff run signoff/ribit_core.toml`` fails LVS because ribit_cco and
+ribit_bias still hold their estimated wire loads (cparasitic), which LVS
+refuses as ideal elements. With those lines removed from private copies of
+the two schematics, LVS matches 113 devices and 7 ports. The estimates
+must leave the schematics once the core's extracted netlist is simulated
+in their place.
+
+6.5 Ring wiring capacitance
+---------------------------
+
+The first placement of a ring starved from a shared PMOS rail ran the
+ring's nets to trunks right of the widest row and gave 74 to 96 fF of wiring
+on its three outputs (pex). Each trunk now sits just right of the rows it
+joins, and the ring has its own row. For the present ring, the MIM loads
+first stood at the left end of the rows with long TopMetal1 leads, which
+gave 90 to 111 fF on a1 to a3. With each MIM stack placed beside its trunks
+the extraction gives 33.6 to 40.5 fF on a1 to a3 and 75.3 to 79.6 fF on the
+starving drains x1 to x3, against the schematic's estimate of 1 fF and a
+25 fF MIM load. The starving drains span the whole NMOS group, because each
+stage's eight units are spread over it for matching, so their wiring cannot
+be cut without giving up the common centroid.
+
+6.6 Linearity row judged as schematic
+-------------------------------------
+
+The isrc bench loads each ring with ribit_buf, which stays a schematic
+block with no layout. The core's configuration is of kind analog, so the
+row linearity is reported as met on the schematic although the core in
+the run is the extracted one. The figures of that run are 0.143 C at tt,
+0.479 C at slow and 0.490 C at fast (signoff run of the core's
+configuration, extracted core with the schematic buffer).
+
+6.7 Serial rsil segments move the current
+-----------------------------------------
+
+Each rsil unit of 227.3 um is drawn as five serial segments, so the
+extracted string holds five devices with their own end resistance where
+the schematic has one. I_S at tt fell from 4.991 uA to 4.949 uA and the
+relative slope from 1027 to 1000 ppm/K (isrc bench at tt, schematic against
+extracted). Linearity moved from 0.172 to 0.143 C at tt, from 0.503 to
+0.479 C at slow and from 0.455 to 0.490 C at fast.
+
+6.8 Slow transients on the extracted core
+-----------------------------------------
+
+The supply bench on the extracted core (private copy of the sensor's
+configuration with the core's layout key, ring starved from a shared rail)
+spent 14 minutes on its first 4 us transient, where the schematic took
+about 30 s. A 2 us transient of
+the same deck at tt, 20 C, gives the following CPU times (ngspice rusage,
+present ring and string).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the core
+     - Analysis time
+   * - extracted, rsil in five segments
+     - 697 s
+   * - extracted, rsil in five segments, ``option klu``
+     - 52 s
+   * - extracted, rsil straight (a layout 538 um tall)
+     - 59 s
+
+The time points are the same in the three runs (27,300), so the cost is in
+each point's matrix solution. The coupling capacitors between the rsil
+segments' inner nodes fill the matrix for ngspice's default sparse solver.
+KLU solves it in 52 s, so the transient benches that simulate the extracted
+core need ``option klu`` (KLU breaks .noise, which these benches do not run).
