@@ -44,13 +44,17 @@ xpin5  pin5 cco_clk vdd 0            sg13g2_inv_2
 * error after the trim, which holds the curvature of both I and the ring.
 * ribit.edges measures f and I_S from 2.5 to 4 us, and
 * the power at 27 C and 1.2 V of the core, the buffer and the pin inverters.
-* The step is held to 0.1 ns, because at 0.3 ns f read 0.8% low and the two
-* halves differed by 0.007%, and reltol=1e-3 left numerical jitter above 0.05%.
-.control
-set num_threads=1
+* The step is held to 0.1 ns, because at 0.3 ns f read 0.8% low.
+
 * KLU, because the extracted core couples the rsil segments through many
 * small capacitors, which the default solver took fourteen times longer on.
-option method=gear reltol=1e-4 klu
+* It is a netlist option, because reset drops options set in .control, and
+* every point here follows a reset. The points therefore run with the
+* default integration and tolerances.
+.options klu
+
+.control
+set num_threads=1
 save v(cco_clk) vsense#branch vsupply#branch
 
 * reset restores the deck's temperature, so the point's own follows it
