@@ -847,6 +847,21 @@ open. The ring's own bow from the charge sharing
 (Section 3.16) and the grid locking (Section 3.19) are both larger than
 the row allows.
 
+3.24 Options dropped by reset
+-----------------------------
+
+The supply bench on the extracted core ran out of its 30 minutes at every
+corner after two of its eight points, at about 15 minutes a point, against
+20 s for each simulated us of the top bench (``signoff sim`` at tt, slow
+and fast, outside CI). Its log named the SPARSE solver, although the
+.control block set KLU, gear and reltol=1e-4. Every point of the supply and
+ring benches follows a ``reset``, which restores the options of the netlist,
+so those three had never applied there, and the figures of Sections 3.9 to
+3.14 were taken with the default integration and tolerances. KLU is now a
+netlist option (``.options klu``), which a reset keeps, and the misleading
+.control line was removed. The integration and tolerances stay at their
+defaults, as in the runs that chose the ring.
+
 4. Conversion logic
 ===================
 
