@@ -34,6 +34,7 @@ NMOS_GAP = 0.8           # between NMOS columns
 RES_GAP = 1.0            # between resistor bodies
 ROW_GAP = 1.5            # between a channel and the next row
 TRACK_PITCH = 0.7        # Metal2 tracks of 0.3 um
+RING_PITCH = 1.2         # tracks of the ring's row, spread to cut coupling
 TRACK_WIDTH = 0.3
 TRACK_MARGIN = 0.6       # end of one net's track to the next on the same line
 STUB = 0.2               # Metal1 stubs from pins to tracks
@@ -164,6 +165,26 @@ def string_order(resistors):
         device.chain_index = chain_index
         by_model.setdefault(device.model, []).append(device)
     return spread(list(by_model.values()))
+
+
+def ring_order(switches):
+    """Stages in the order the ring runs, every second one mirrored.
+
+    Each stage's output then lies next to the next stage's input, and
+    neighbouring stages put their PMOS side by side in one well.
+    """
+    stages = {}
+    for device in sorted(switches, key=lambda d: (d.nets[0], d.kind)):
+        stages.setdefault(device.nets[0], []).append(device)
+    outputs = sorted(stages)
+    chain = [outputs[0]]
+    for _ in range(len(outputs) - 1):
+        following = [n for n in outputs if n not in chain and stages[n][0].nets[1] == chain[-1]]
+        chain.append(following[0] if following else min(n for n in outputs if n not in chain))
+    order = []
+    for index, output in enumerate(chain):
+        order += stages[output][::-1] if index % 2 else stages[output]
+    return order
 
 
 # ----------------------------------------------------------------------------
@@ -361,7 +382,7 @@ def build_rows(canvas, devices):
     ngroup = [d for d in mos if d.kind == "nmos" and d.nets[1] == NGROUP_GATE]
     switches = [d for d in mos if d not in pgroup and d not in ngroup]
     trim = [d for d in switches if d.parent != "xcco"]
-    ring = sorted((d for d in switches if d.parent == "xcco"), key=lambda d: (d.nets[0], d.kind))
+    ring = ring_order([d for d in switches if d.parent == "xcco"])
     resistors = [d for d in devices if d.kind == "res"]
 
     rows = {}
@@ -408,6 +429,8 @@ def build_rows(canvas, devices):
             if previous is not None:
                 if device.kind == "res":
                     x += RES_GAP
+                elif device.kind == previous.kind == "pmos" and device.nets[3] == previous.nets[3]:
+                    x += NMOS_GAP    # one well for PMOS on the same bulk
                 elif "pmos" in (device.kind, previous.kind):
                     x += WELL_GAP + 0.31 + WELL_REACH
                 else:
@@ -438,26 +461,31 @@ def pack_tracks(spans):
     return tracks, len(ends)
 
 
-def place_trunks(spans, widths):
-    """Each trunk just right of the rows it joins, clear of trunks beside it.
+def place_trunks(spans, widths, inner):
+    """Trunks at their own x where given, the rest right of the rows they join.
 
-    Ring nodes stay short this way, because the ring's wiring capacitance sets
-    its frequency.
+    A trunk with its own x stands inside its rows, where its nets' tracks meet,
+    so that the ring's nodes and rail run on short tracks. Every trunk keeps
+    clear of the trunks beside it.
     """
     placed = {}
-    order = sorted(spans, key=lambda n: (max(widths[spans[n][0]:spans[n][1] + 1]), n))
-    for net in order:
+
+    def clear(net, x):
         low, high = spans[net]
-        x = max(widths[low:high + 1]) + 3.0
         for _ in range(len(spans) + 1):
             clash = [other for other, ox in placed.items()
                      if abs(ox - x) < TRUNK_PITCH and spans[other][0] <= high and low <= spans[other][1]]
             if not clash:
-                break
+                return x
             x = max(placed[other] for other in clash) + TRUNK_PITCH
-        else:
-            raise RuntimeError(f"no room for the trunk of {net}")
-        placed[net] = x
+        raise RuntimeError(f"no room for the trunk of {net}")
+
+    for net in sorted(inner, key=lambda n: (inner[n], n)):
+        placed[net] = clear(net, inner[net])
+    outer = [n for n in spans if n not in inner]
+    for net in sorted(outer, key=lambda n: (max(widths[spans[n][0]:spans[n][1] + 1]), n)):
+        low, high = spans[net]
+        placed[net] = clear(net, max(widths[low:high + 1]) + 3.0)
     return placed
 
 
@@ -510,14 +538,30 @@ def draw_core():
         touched = [r for r, _ in seen.get(net, ())]
         touched += [cap.row for cap in caps if net in cap.nets]
         spans[net] = (min(touched), max(touched))
-    trunk_x = place_trunks(spans, [row.width for row in rows])
+
+    # A net that joins channels without a MIM among its rows gets its trunk
+    # where its tracks overlap. The ring's nodes, its output and its rail are
+    # such nets.
+    cap_rows = {cap.row for cap in caps}
+    inner = {}
+    for net in trunk_nets:
+        low, high = spans[net]
+        if net in cap_nets or len(seen[net]) < 2 or cap_rows & set(range(low, high + 1)):
+            continue
+        lefts, rights = [], []
+        for (r, side), nets in channels.items():
+            if net in nets:
+                lefts.append(min(nets[net]))
+                rights.append(max(nets[net]))
+        inner[net] = snap((max(lefts) + min(rights)) / 2)
+    trunk_x = place_trunks(spans, [row.width for row in rows], inner)
 
     tracks = {}
     for key, nets in channels.items():
         spans = []
         for net, xs in nets.items():
-            right = trunk_x[net] if net in trunk_x else max(xs)
-            spans.append((net, min(xs) - 0.3, right + 0.3))
+            ends = xs + [trunk_x[net]] if net in trunk_x else xs
+            spans.append((net, min(ends) - 0.3, max(ends) + 0.3))
         tracks[key] = pack_tracks(spans)
 
     # rows from the bottom, each between its two channels
@@ -526,8 +570,9 @@ def draw_core():
     row_y = []
     for r, row in enumerate(rows):
         below, n_below = tracks.get((r, "bottom"), ({}, 0))
+        pitch = RING_PITCH if row.name == "ring" else TRACK_PITCH
         channel_bottom = y
-        y = channel_bottom + n_below * TRACK_PITCH + 0.6
+        y = channel_bottom + n_below * pitch + 0.6
         origin = y + (0.0 if row.name == "string" else 0.53)
         row_y.append(origin)
         pins = []
@@ -546,9 +591,9 @@ def draw_core():
         above, n_above = tracks.get((r, "top"), ({}, 0))
         track_y = {}
         for net, i in below.items():
-            track_y[("bottom", net)] = channel_bottom + 0.3 + (n_below - 1 - i) * TRACK_PITCH
+            track_y[("bottom", net)] = channel_bottom + 0.3 + (n_below - 1 - i) * pitch
         for net, i in above.items():
-            track_y[("top", net)] = row_top + 0.3 + i * TRACK_PITCH
+            track_y[("top", net)] = row_top + 0.3 + i * pitch
 
         # stubs and tracks
         for pin in pins:
@@ -557,12 +602,13 @@ def draw_core():
             canvas.via("Metal1", "Metal2", pin.x, ty)
         for (side, net), ty in track_y.items():
             xs = [p.x for p in pins if p.side == side and p.net == net]
-            right = trunk_x.get(net, max(xs))
-            canvas.box("Metal2", min(xs) - 0.2, ty - TRACK_WIDTH / 2, right + 0.2, ty + TRACK_WIDTH / 2)
+            ends = xs + [trunk_x[net]] if net in trunk_x else xs
+            canvas.box("Metal2", min(ends) - 0.2, ty - TRACK_WIDTH / 2, max(ends) + 0.2,
+                       ty + TRACK_WIDTH / 2)
             if net in trunk_x:
                 canvas.via("Metal2", "Metal3", trunk_x[net], ty)
                 trunk_points[net].append(ty)
-        y = max(row_top + n_above * TRACK_PITCH, origin + stack_height.get(r, 0.0)) + ROW_GAP
+        y = max(row_top + n_above * pitch, origin + stack_height.get(r, 0.0)) + ROW_GAP
 
     # MIM stacks just left of their rows' trunks, so that the top plate's lead
     # stays short on the ring's load nodes
