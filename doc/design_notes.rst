@@ -1206,22 +1206,20 @@ vertical Metal3 trunk just right of the rows it joins, and every port is
 labelled on its trunk.
 
 The matched groups are ordered by the drain of each unit, so that every
-current copy is centred on its own. The PMOS group holds M1's eight units
-and M2's two in the order M1 M1 M2 M1 M1 M1 M1 M2 M1 M1, with one dummy at
-each end. The NMOS group holds M3's three units and the 24 starving units of
-the three ring stages (S1 to S3), mirrored about the middle M3 unit and
-folded into two rows, which keeps it symmetric about its centre point.
-The resistor units alternate rhigh and rsil in chain order, with one dummy
-unit on each side of each row. Every rsil unit is drawn as five serial
-segments of 45.46 um. The ring's MIM loads are stacked over the ring's row
-and the bias MIMs over the resistor string, each stack just left of the
-trunks of its nets.
+current copy is centred on its own, with one dummy at each end. In the
+present design the PMOS group holds M1's eight units and the ring source's
+four, and the ring has no NMOS mirror. The resistor units alternate rhigh
+and rsil in chain order, with one dummy unit on each side of each row. Every
+rsil unit is drawn as five serial segments of 45.46 um. MIM capacitors are
+stacked over the rows beside the trunks of their nets.
 
 The script was run on three sets of netlists while the ring was being
 redesigned, with no edit for the change of sizes and counts: the first cut
-(92 devices), a ring starved from a shared PMOS rail (72 devices) and the
-present NMOS-starved ring with a buffer in each stage (113 devices). Each
-gave zero DRC errors and an LVS match.
+(92 devices), the ring starved from a shared PMOS rail that the design
+keeps (72 devices) and the NMOS-starved ring of Section 3.15 with an NMOS
+group of M3 and 24 starving units (113 devices). Each gave zero DRC errors
+and an LVS match. Sections 6.9 and 6.10 moved the ring's trunks into its
+row.
 
 6.1 Generated nBuLay under wide wells
 -------------------------------------
@@ -1261,7 +1259,8 @@ in their place.
 6.5 Ring wiring capacitance
 ---------------------------
 
-The first placement of a ring starved from a shared PMOS rail ran the
+This section covers the placements made before Section 6.9. The first
+placement of a ring starved from a shared PMOS rail ran the
 ring's nets to trunks right of the widest row and gave 74 to 96 fF of wiring
 on its three outputs (pex). Each trunk now sits just right of the rows it
 joins, and the ring has its own row. For the present ring, the MIM loads
@@ -1276,12 +1275,12 @@ be cut without giving up the common centroid.
 6.6 Linearity row judged as schematic
 -------------------------------------
 
-The isrc bench loads each ring with ribit_buf, which stays a schematic
+The isrc bench loaded each ring with ribit_buf, which stays a schematic
 block with no layout. The core's configuration is of kind analog, so the
-row linearity is reported as met on the schematic although the core in
-the run is the extracted one. The figures of that run are 0.143 C at tt,
-0.479 C at slow and 0.490 C at fast (signoff run of the core's
-configuration, extracted core with the schematic buffer).
+row linearity was reported as met on the schematic although the core in
+the run was the extracted one (0.143 C at tt, 0.479 C at slow and 0.490 C
+at fast). The bench now loads each ring node with a MIM of the buffer's
+input capacitance, because its sweep is DC.
 
 6.7 Serial rsil segments move the current
 -----------------------------------------
@@ -1320,3 +1319,94 @@ each point's matrix solution. The coupling capacitors between the rsil
 segments' inner nodes fill the matrix for ngspice's default sparse solver.
 KLU solves it in 52 s, so the transient benches that simulate the extracted
 core need ``option klu`` (KLU breaks .noise, which these benches do not run).
+
+6.9 Ring nodes on trunks right of the rows
+------------------------------------------
+
+The extracted core ran the ring at 49.7 MHz at tt and 31.0 MHz at slow,
+against 75 and about 50 MHz on the schematic. Its wiring capacitance was
+11.2 fF on n1, 11.3 fF on n2, 15.7 fF on ring and 36.2 fF on the rail
+(sum of the extracted coupling capacitors on each net). Every net that
+left one channel of its row was given a Metal3 trunk right of its rows, so
+each ring node ran a Metal2 track from its pins to beyond the end of the
+ring's row, and the ring's row carried its rail track out to a trunk right
+of the PMOS group (about 88 um). The longest part of every ring node lay
+beside the vss, vdd and rail tracks of the same channel.
+
+A net that joins two or more channels and has no MIM in the rows it spans
+now gets its trunk inside its rows, midway between the ends of its tracks,
+and its tracks end at that trunk. This covers n1, n2, ring (whose port
+label stands on that short trunk) and the rail, which now climbs to the
+PMOS group within the ring's row. The ring's switches are placed stage by
+stage in the order the ring runs, every second stage mirrored, and PMOS
+beside a PMOS on the same bulk share one well at the NMOS spacing. That
+shortens the ring's row from 32.2 to 26.7 um and the PMOS group from
+85.1 to 76.8 um, where each pair of M1 units now shares a well. The group
+keeps its common-centroid order, and its spacing stays mirror symmetric.
+The channels of the ring's row use a track pitch of 1.2 um instead of
+0.7 um, which cuts the coupling between neighbouring tracks at a cost of
+3.5 um in the core's height.
+
+The following table gives the wiring capacitance of the ring's nets
+(``signoff extract signoff/ribit_core.toml ribit_core``, sum of the
+coupling capacitors on each net) and the ring's frequency (``signoff sim
+signoff/ribit.toml startup``, extracted core with the schematic ribit_buf).
+The middle column is the same layout with the ring's tracks at 0.7 um. The
+frequencies before the change are those of the earlier extracted core and
+were not run again here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Inner trunks
+     - Final
+   * - n1 (fF)
+     - 11.24
+     - 6.08
+     - 5.39
+   * - n2 (fF)
+     - 11.33
+     - 7.70
+     - 7.37
+   * - ring (fF)
+     - 15.72
+     - 6.41
+     - 5.81
+   * - rail (fF)
+     - 36.25
+     - 20.89
+     - 19.70
+   * - f at tt (MHz)
+     - 49.7
+     - 66.9
+     - 68.7
+   * - f at slow (MHz)
+     - 31.0
+     - 41.8
+     - 43.0
+   * - core bounding box (um)
+     - 198.19 x 142.39
+     - 198.19 x 140.99
+     - 198.19 x 144.49
+
+The aim of less than 4 fF on each ring node is missed, with 5.39 fF on n1,
+7.37 fF on n2 and 5.81 fF on ring as the best figures. Half or more of
+what is left couples to vss (3.1 to 3.7 fF per node), which holds the
+metal's capacitance to the substrate. How that splits between the
+substrate and the vss tracks and stubs beside the nodes was not measured.
+
+6.10 Ring in two rows is slower
+-------------------------------
+
+With the ring's NMOS and PMOS in rows of their own, one above the other,
+each node's trunk climbs at its stage's column and the sum on each node
+fell further, to 5.85 fF on n1, 6.58 fF on n2 and 5.75 fF on ring (19.07 fF
+on the rail, tracks at 0.7 um). The ring still ran slower, 41.3 MHz at slow
+against 41.8 MHz for one row with the same track pitch (startup bench at
+slow, extracted core). The trunks of n1, n2 and ring run side by side over
+both rows and couple the nodes to each other, with 1.43 fF between n1 and
+n2 and 1.25 fF between n2 and ring, against 0.25 and 0.84 fF in one row.
+Neighbouring nodes of the ring move in opposite directions at an edge, so
+this coupling is the likely cause. The single row was kept.
