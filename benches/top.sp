@@ -60,11 +60,12 @@ xtop vdd 0 clk_ref rst_n range trim2 trim1 trim0
 
 .control
 set num_threads=1
-* Trapezoidal integration took 17% less CPU than gear on this deck, and each
-* code is judged against edges counted in the same run.
+* Gear integration, because with trapezoidal integration a rejected time
+* point after a logic event stopped the Icarus shim with a time reversal
+* (slow corner, 100 C), although trapezoidal took 17% less CPU.
 * KLU, because the extracted core couples the rsil segments through many
 * small capacitors, which the default solver took fourteen times longer on.
-option method=trap klu
+option method=gear klu
 save v(xtop.cco_clk) v(clk_ref) v(vdd) v(valid)
 + v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -1004,6 +1004,18 @@ of Section 3 (``signoff sim`` at tt, outside CI). The bench keeps both
 remedies. Two of two runs with them reached their end, which shows that
 they work on these circuits and not that they always will.
 
+4.12 Time reversal in the Icarus shim
+-------------------------------------
+
+With trapezoidal integration and KLU, the top bench at the slow corner and
+100 C stopped its logic with "time reversal in Icarus Shim VPI" at 54.6 us
+(``.ci/run`` on a clean clone), and ngspice's error voids the run. The
+other six top runs of that sign-off run gave no such error. The d_cosim
+shim cannot step back after it has passed a time to Icarus, and a time
+point rejected after a logic event asks it to. The top bench returned to
+gear integration, with which the first cut's seven top runs never met the
+error, and keeps KLU for the extracted core.
+
 5. Sensing current, second cut
 ==============================
 

@@ -128,16 +128,23 @@ part is on the pending list in ``signoff/pending``.
      - The ring passed 74% of I's slope at fast, so the coarse LSB there
        was 0.55 C, and 1.15 C with the straighter string.
      - serious
-     - The ring was redesigned and characterised apart from the source
-       (ring bench). Design notes, Section 3, give the attempts.
-     - Supply bench's coarse LSB (own row ``coarse_lsb``) and slope ratio
-       at every corner.
+     - The ring takes half of I_S from four of M1's units onto a shared
+       rail, so no starving drain dumps charge at an edge. Its rail falls
+       with temperature and adds a slope of its own, so f's slope is 2.1 to
+       3.1 times I's. The ring bench characterises it at a fixed current.
+       The rail's curvature leaves a reading error of 3.3 to 3.9 C after
+       the trim, which is open (own row ``trim_error``, pending).
+     - Supply bench's coarse LSB (own row ``coarse_lsb``), slope ratio and
+       trim error at every corner, on the extracted core.
    * - C3
      - Supply sensitivity 0.531 C/mV at fast, 1.44 C/mV with the
        straighter string.
      - serious
-     - The ring's own supply coefficient offsets the source's.
-     - ``supply_sensitivity`` at every corner.
+     - The ring's own temperature slope lowers the sensitivity, since the
+       sensitivity is the count's supply coefficient over its temperature
+       slope. A ring whose own supply coefficient offsets the source's was
+       tried and bent more (design notes, Section 3.23).
+     - ``supply_sensitivity`` at every corner, on the extracted core.
    * - C4
      - The power bench stopped with a time step too small, so the power
        row had no figure.
@@ -149,14 +156,16 @@ part is on the pending list in ``signoff/pending``.
      - The ring's PMOS starving devices were 5u/1u against M1's 5u/2u, so
        the mirror drifted with temperature and process.
      - serious
-     - Every mirror device is one of its group's unit devices, each its
-       own instance.
-     - Ratio bench (rows ``ring_ratio_drift`` and its mismatch rows).
+     - The ring's source is four of M1's own 5u/0.5u units, each its own
+       instance, drawn in M1's common-centroid group.
+     - Ratio bench (rows ``ring_ratio_drift``, ``ring_ratio_drift_mismatch``
+       and ``ring_ratio_error``, six seeds at each corner).
    * - C6
      - CI took 52 minutes, most of it in the top bench's 40 us of reset.
      - minor
-     - Quick clk_ref pulses through the reset synchroniser and
-       trapezoidal integration, 196 us a run.
+     - Quick clk_ref pulses through the reset synchroniser, 196 us a run.
+       Trapezoidal integration was tried and dropped, because it stopped
+       the Icarus shim once (design notes, Section 4.12).
      - CPU table in Section 2.
    * - C7
      - A 441-line parser reads Yosys's gate-level Verilog.
