@@ -1016,6 +1016,106 @@ point rejected after a logic event asks it to. The top bench returned to
 gear integration, with which the first cut's seven top runs never met the
 error, and keeps KLU for the extracted core.
 
+4.13 CPU time of the top bench
+------------------------------
+
+The top bench costs about 30 to 50 CPU minutes a run on the extracted core,
+and its seven runs make most of the benches' total (Section 2 of the
+design review). Three remedies and one pair of them were tried on the
+first 40 us of the tt run at 27 C (``signoff sim`` of a copy of the deck
+with ``tran ... 40u``, one thread a run, five to eight runs side by side on
+8 cores, outside CI). The time is the wall time of each run, from its
+deck's and its code file's times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Time points
+     - Time
+     - Coarse code
+   * - bench as it is (``tran 0.25n``, gear, reltol=1e-3)
+     - 254,277
+     - 392 s
+     - 1372
+   * - largest step 1 ns (``tran 1n``)
+     - 181,928
+     - 386 s
+     - 1365
+   * - largest step 2 ns (``tran 2n``)
+     - not read
+     - 393 s
+     - 1363
+   * - reltol=3e-3
+     - 212,408
+     - 352 s
+     - 1372
+   * - trtol=20
+     - 254,277
+     - 430 s
+     - 1372
+   * - reltol=3e-3 and trtol=20
+     - 212,408
+     - 353 s
+     - 1372
+
+A larger step cap takes fewer points but more iterations for each point,
+and saves nothing. A looser reltol saves 10%, which does not bring the
+benches near the plan's budget, and the bench keeps the default. To find
+where the time goes, 10 us of the same run was repeated in ngspice with
+``rusage all`` (outside CI), with one change at a time. The first three
+rows ran together, and the last three together with more runs beside them,
+so their times compare only within each group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Time points
+     - Rejected points
+     - Analysis time
+   * - bench as it is
+     - 77,553
+     - 15,202
+     - 75.8 s
+   * - kit resistors replaced by plain resistors of about the same value
+     - 78,036
+     - 15,541
+     - 47.0 s
+   * - the logic and both bridges removed
+     - 50,883
+     - 5,225
+     - 46.1 s
+   * - the logic and the output bridge removed, input bridge kept
+     - 77,553
+     - 15,202
+     - 91.8 s (more runs at once)
+   * - input bridge delays of 1 fs in place of 10 ps
+     - 77,553
+     - 15,202
+     - 91.6 s (more runs at once)
+   * - input bridge and logic delays of 1 fs
+     - 77,553
+     - 15,202
+     - 90.8 s (more runs at once)
+
+The kit's resistors are compiled Verilog-A models with a thermal node each,
+and the extracted core holds 162 of them, because each rsil unit is drawn as
+five serial segments (Section 6.7); they take 38% of the analysis time. The
+input bridge on cco_clk adds a third of the time points and two thirds of
+the rejected ones, whatever its delay. The XSPICE source was not read, so
+how its events cut the analog steps is not known. Neither cause is a
+setting of the bench. The first could shrink with fewer and longer rsil
+segments in the layout, and the second is the price of counting every edge
+of the ring in the real logic. Both stay as they are, and the CPU budget
+stays missed.
+
+Two power-bench variants were run as well (``signoff sim`` at tt, outside
+CI). With the step cap raised from 0.25 ns to 1 ns the run stopped with a
+time step too small at clk_ref at 2.38 us, and with the default reltol in
+addition it stopped at xdrst.net1 at 1.74 us. The bench keeps its options
+(Section 4.11).
+
 5. Sensing current, second cut
 ==============================
 
