@@ -112,10 +112,9 @@ tt, slow and fast.
      - 1.52, 1.60, 1.44
      - isrc bench at each corner
 
-Three attempts are recorded and the row stays on the pending list with its
-best figure. Meeting it needs a change of the architecture (for example a
-curvature correction, which the specification lists as later work), and
-such a change gets its own design review.
+Three attempts were recorded and the row stood on the pending list with
+its best figure. The second cut met it with rsil in the string, which
+bends 1/R the other way (Section 5).
 
 3. Oscillator and buffer
 ========================
@@ -943,8 +942,8 @@ stopped at 1.75 us at clk_ref, at a 1 ns clk_ref edge through its 1 kohm
 source (run outside CI, 370 s). An earlier run of the cell netlist alone,
 with clk_ref driven directly with 50 ps edges and the default integration
 and KLU, reached its end, so the resistive clk_ref drive into seventeen
-inverter gates is the next suspect. The power row has no figure yet and
-stays on the pending list.
+inverter gates was the next suspect. The power row then had no figure;
+Sections 4.10 and 4.11 give the remedy.
 
 4.10 Mechanism of the time-step failure and its remedy
 ------------------------------------------------------
@@ -1103,8 +1102,11 @@ The kit's resistors are compiled Verilog-A models with a thermal node each,
 and the extracted core holds 162 of them, because each rsil unit is drawn as
 five serial segments (Section 6.7); they take 38% of the analysis time. The
 input bridge on cco_clk adds a third of the time points and two thirds of
-the rejected ones, whatever its delay. The XSPICE source was not read, so
-how its events cut the analog steps is not known. Neither cause is a
+the rejected ones, whatever its delay. In ngspice's source the bridge
+queues an event at the analog time of each crossing that an iteration
+finds, and the transient loop may back a step up to a breakpoint that an
+event sets, restarting at first order; the source was read there only, and
+which of these paths the extra points take was not traced. Neither cause is a
 setting of the bench. The first could shrink with fewer and longer rsil
 segments in the layout, and the second is the price of counting every edge
 of the ring in the real logic. Both stay as they are, and the CPU budget

@@ -10,10 +10,9 @@ Ribit design review
 ===========
 
 The plan was read by reviewers who had no part in it, and each finding below
-came with a failing case. A second read of the plan added S1 to S3, and a review of the first cut
-added C1 to C9. Every
-finding is listed with its severity, the fix taken and the test or run that
-covers it. Where the covering part is not built yet, the row says so and the
+came with a failing case. A second read of the plan added S1 to S3, and a
+review of the first cut added C1 to C9. Every finding is listed with its
+severity, the fix taken and the test or run that covers it. Where the covering part is not built yet, the row says so and the
 part is on the pending list in ``signoff/pending``.
 
 .. list-table::
@@ -59,19 +58,23 @@ part is on the pending list in ``signoff/pending``.
      - The CI budget left out the fault phase.
      - serious
      - Faults aim at short benches only.
-     - The planted fault aims at the linearity row. Bench CPU times and the
-       CI wall time are recorded in Section 2.
+     - The planted faults aim at the isrc bench (rows ``linearity`` and
+       ``trim_step``), the logic bench and the core's LVS. The fault phases
+       took 27 s and 4 s in run X (Section 2).
    * - R6
      - The logic power was budgeted 3 to 4 times low.
      - minor
      - Logic budgeted at 15 uA, bias at a quarter of I_S.
-     - Power bench prints core, buffer and logic power apart. The bench
-       does not reach its end yet, so the row is pending.
+     - Power bench prints core, buffer and logic power apart: 9.02, 6.24
+       and 18.18 uW at tt, 33.4 uW in all, on the extracted core (README,
+       run X). Row ``power``.
    * - R7
      - The drawn core had no locked limits of its own name.
      - minor
-     - A locked limits file for the core comes before its configuration.
-     - Layout, not built yet (pending).
+     - The core's locked limits file, signoff/ribit_core.limits.toml, is
+       copied from the lock and included by signoff/ribit_core.toml.
+     - ``signoff run signoff/ribit_core.toml`` in ``.ci/run``: DRC, LVS,
+       extraction and the linearity row on the extracted core.
    * - R8
      - .noise with the ring present starts from a metastable point.
      - minor
@@ -92,9 +95,9 @@ part is on the pending list in ``signoff/pending``.
        and the top bench's timeline is 40 us longer. The power bench applies
        quick clk_ref edges first and requires the active counter to advance
        during the measurement.
-     - Top bench timeline (first window 50 to 70 us, count_error_lsb of 0
-       at every corner). Own row ``power_counter_active``, pending with the
-       power row.
+     - Top bench timeline (two quick clk_ref pulses through the
+       synchroniser, first window 4.6 to 24.6 us, count_error_lsb of 0 at
+       every corner). Own row ``power_counter_active`` (100% at tt).
    * - S2
      - No row exercised a trim code other than the nominal one, so swapped
        or dead trim switches passed.
@@ -165,7 +168,9 @@ part is on the pending list in ``signoff/pending``.
      - minor
      - Quick clk_ref pulses through the reset synchroniser, 196 us a run.
        Trapezoidal integration was tried and dropped, because it stopped
-       the Icarus shim once (design notes, Section 4.12).
+       the Icarus shim once (design notes, Section 4.12). The step cap,
+       reltol and trtol were tried and left as they were (Section 4.13),
+       so the CPU budget stays missed (row ci_time in signoff/pending).
      - CPU table in Section 2.
    * - C7
      - A 441-line parser reads Yosys's gate-level Verilog.
@@ -188,11 +193,11 @@ part is on the pending list in ``signoff/pending``.
 =================
 
 The time of each bench run is given in the following table, as the wall
-time of single-threaded ngspice runs in the ``signoff run`` of ``.ci/run`` on a
-clean clone, eight runs at once on 8 cores. The
-plan's figure of 0.4 ms for each time point was an assumption, and the runs
-measured 1.2 ms for each point and 75 to 150 points for each oscillator
-period, so the top bench costs about six times the plan's budget.
+time of single-threaded ngspice runs in the ``signoff run`` of ``.ci/run`` on
+a clean clone of commit 58990bb (run X of the README), eight runs at once
+on 8 cores, with the core extracted. The time of a run is taken from its
+deck's file time to the newest file in its folder, so a run that waited for
+a core counts its wait too.
 
 .. list-table::
    :header-rows: 1
@@ -202,32 +207,47 @@ period, so the top bench costs about six times the plan's budget.
      - Simulated
      - Time for each run
    * - isrc
-     - 3
+     - 3 and 18 mismatch samples
      - DC sweep 0 to 100 C, eight trim codes
-     - about 3 s
+     - 22 to 23 s, samples at most 9 s; 3.5 min in all
    * - top
      - 7
-     - 242 us, coarse then fine window
-     - 28 and 31 min (slow, 0 and 100 C), 39 to 41 min (tt),
-       50 and 51 min (fast)
+     - 196 us, coarse then fine window
+     - 23.7 and 25.8 min (slow), 28.9 to 33.2 min (tt), 41.7 and
+       48.9 min (fast); 232 min in all
    * - supply
      - 3
-     - five points of 4 us
-     - 196 s (tt), 204 s (slow), 193 s (fast), from ``signoff sim``
+     - eight points of 4 us
+     - 6.2 min (tt), 5.9 min (slow), 6.4 min (fast)
    * - startup
      - 3
      - 7.5 us
-     - 129 s (tt), 106 s (slow), 177 s (fast), from ``signoff sim``
+     - 1.9 min (tt), 1.5 min (slow), 2.2 min (fast)
    * - power
      - 1
      - 2.9 us, logic as kit cells on transistors
-     - stops at 2.44 us after about 36 min (pending)
+     - 26.4 min
+   * - ratio
+     - 3 and 18 mismatch samples
+     - DC sweep 0 to 100 C
+     - 1 to 2 s, samples at most 54 s with their wait; 3.4 min in all
    * - logic
      - 1
      - Icarus bench, 925 us of logic time
      - under 1 s
+   * - ring
+     - not run in CI
+     - five points of 4 us at a fixed current
+     - no row uses it; run outside CI with ``signoff sim``
 
-The whole of ``.ci/run`` took 3095 s of wall time, of which the specification
-phase took 3077 s and the fault phase 4 s. The fault phase stays short
-because every planted fault aims at a short bench (isrc and logic). CI misses
-its 30-minute aim, because the fast-corner top runs take 50 minutes each.
+The benches add up to about 290 CPU minutes against the plan's 225. The
+whole of ``.ci/run`` took 3030 s of wall time on 8 cores, against the
+specification's aim of 30 minutes and the plan's estimate of 40, because
+the fast top run at 100 C takes 49 minutes. On a machine of 2 cores the
+same work would run past CI's limit of 120 minutes. The row ci_time in
+signoff/pending holds this.
+The top bench's cost comes from the kit's resistor models, 162 of them in
+the extracted core, and from the logic's input bridge, which adds a third
+of the time points; the step cap and the tolerances gave at most 10% back
+(design notes, Section 4.13). The fault phase took 27 s, and the core's
+configuration 29 s by the times that its checks printed.

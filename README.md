@@ -5,41 +5,60 @@
 # Ribit
 
 Ribit is a time-domain temperature sensor IP for IHP SG13G2. A poly resistor
-in series with one diode-connected sg13_lv PMOS draws a current
-I(T) ≈ (VDD − VSG(T))/R(T). The current is mirrored into a three-stage
-current-starved ring oscillator, a full-swing buffer squares the ring
-output, and the conversion logic counts its rising edges over a window of one
-50 kHz reference period (coarse, 50 kS/s) or eight (fine). A two-point trim at
-20 and 80 C maps the count to temperature. The supply is 1.14 to 1.26 V.
+string in series with one diode-connected sg13_lv PMOS draws a current
+I(T) ≈ (VDD − VSG(T))/R(T). Four units of the same PMOS copy half of it into
+the shared rail of a three-stage ring oscillator, a buffer squares the ring
+output, and the conversion logic counts its rising edges over a window of
+one 50 kHz reference period (coarse, 50 kS/s) or eight (fine). A two-point
+trim at 20 and 80 C maps the count to temperature. The supply is 1.14 to
+1.26 V.
 
-This is the first cut: every block exists as transistors and the whole
-circuit converts in both ranges, but several rows of the specification are
-not met yet. Section 4 lists them.
+The resistor string is 62% rhigh and 38% rsil by resistance. Rsil's positive
+temperature coefficient cancels most of rhigh's negative one, and the
+concave 1/R of the mix cancels the convex VDD − VSG(T) of the diode, so I(T)
+is straight within 0.5 C at every corner and trim code. The core (current
+source, decoupling and ring) is drawn by a KLayout script, and every bench
+that instantiates the core simulates its extracted netlist.
+
+The reading still bends after the trim by 3.3 to 3.9 C, because the ring's
+frequency goes as its current over its rail voltage and that rail falls
+almost linearly with temperature. Section 4 lists this and every other open
+row.
 
 ## 1. Block diagram
 
-The signal path is shown below. The core (current source, mirror and
-oscillator) will be drawn as one layout. The buffer stays a schematic block.
+The signal path is shown below.
 
 ```
-                 +---------------------- core ----------------------+
- trim[2:0] ----> | ribit_isrc --VBIASP--> ribit_bias --VBIASP------> |
-                 | R(T) + M1              M2, M3  --VBIASN------> ribit_cco --ring--> ribit_buf --cco_clk--> ribit_ctrl --> code[14:0], valid
-                 +--------------------------------------------------+                                  ^
-                                                                               clk_ref, rst_n, range --+
+                 +---------------------------- core -----------------------------+
+ trim[2:0] ----> | ribit_isrc --VBIASP--> ribit_bias (decoupling)                 |
+ vdd_sense ----> | R(T) + M1   --VBIASP--> ribit_cco (4 M1 units on a shared rail) | --ring--> ribit_buf --cco_clk--> ribit_ctrl --> code[14:0], valid
+                 +---------------------------------------------------------------+                                  ^
+                                                                                      clk_ref, rst_n, range --------+
 ```
 
 The blocks and their source files are listed in the following table.
 
 | Block      | Source                   | Contents |
 |------------|--------------------------|----------|
-| ribit_isrc | circuits/ribit_isrc.sp   | rppd string with 30% rhigh (25 units of 7.1 kΩ), diode PMOS M1 (4 × 5u/2u), three NMOS trim switches |
-| ribit_bias | circuits/ribit_bias.sp   | PMOS mirror M2 at a quarter of I_S into NMOS diode M3, decoupling MIMs on VBIASP and VBIASN |
-| ribit_cco  | circuits/ribit_cco.sp    | three current-starved inverters, PMOS starving devices at M1's W/L but L = 1 um (nominally 1:1), 4:1 NMOS starving devices, 12 fF MIM load on each stage |
-| ribit_buf  | circuits/ribit_buf.sp    | three-inverter chain, long-channel first stage against crowbar current |
+| ribit_isrc | circuits/ribit_isrc.sp   | 25 steps of one rhigh (4u/14.36u) and one rsil (0.5u/227.3u) unit, diode PMOS M1 of eight 5u/0.5u units, three NMOS trim switches across 4, 2 and 1 steps |
+| ribit_bias | circuits/ribit_bias.sp   | 0.22 pF MIM decoupling on VBIASP |
+| ribit_cco  | circuits/ribit_cco.sp    | four M1 units as a shared current source at I_S/2, three inverters (PMOS 4.8u, NMOS 2.4u, L = 0.13u) on that rail |
+| ribit_buf  | circuits/ribit_buf.sp    | ratioed first stage for the ring's 0 to 0.5 V swing, then two inverters |
 | ribit_ctrl | rtl/ribit_ctrl.sv        | two 15-bit ripple counters in ping-pong, clock gates, window sequencing, result register |
-| ribit_core | circuits/ribit_core.sp   | isrc, bias and cco |
+| ribit_core | circuits/ribit_core.sp, layout/ribit_core.py | isrc, bias and cco, drawn as one cell |
 | ribit_top  | circuits/ribit_top.sp    | core, buffer and logic (through d_cosim in ngspice) |
+
+The core has its own supply pin for the sensing branch, vdd_sense, which the
+level above joins to vdd. It is there so that the branch current can be
+measured on the extracted core, and the isrc and supply benches feed it from
+a source of its own.
+
+The drawn core is 198 × 144 um (28,636 um²), and is shown in the following
+picture (doc/ribit_core_layout.png, made by layout/ribit_core_png.py from the
+GDS that `make layout` writes). The rsil serpentines are most of its area.
+
+![Core layout](doc/ribit_core_layout.png)
 
 ## 2. Ports
 
@@ -63,92 +82,126 @@ at 4095 in coarse mode and at 32767 in fine mode.
 
 ## 3. Results
 
-The measured figures at tt, 1.2 V and 27 C stand beside the plan's budgets
-in the following table. Every figure is from schematics with estimated wire
-loads (no layout is extracted yet), and names the bench that made it. A bench
-is run alone by `signoff sim signoff/ribit.toml BENCH --corner tt`.
+The figures below come from two runs of the same design.
 
-| Figure                        | Budget    | Measured      | Limit            | Bench (tt, schematic) |
-|-------------------------------|-----------|---------------|------------------|-----------------------|
-| I_S at nominal trim           | 5 uA      | 5.08 uA       |                  | isrc (is_ua) |
-| f_CCO                         | 80 MHz    | 97.5 MHz      | above 30 MHz     | top (f_cco_mhz) |
-| Coarse code                   | 1600      | 1949          |                  | top (coarse_code) |
-| code_pct at 0, 27 and 100 C   | 39%       | 45.8, 47.6, 52.1% | 10 to 90%    | top (code_pct) |
-| count_error_lsb               |           | 0 LSB         | at most 1 LSB    | top, both windows |
-| Linearity of I(T)             | 0.6 C     | 1.52 C        | at most 1.0 C    | isrc (linearity_c, eight trim codes) |
-| Trim step error               |           | 12.1%         | at most 25%      | isrc (trim_step_error_pct) |
-| Supply sensitivity            | 0.33 C/mV | 0.255 C/mV    | at most 0.5 C/mV | supply (sensitivity_c_per_mv) |
-| Start-up to 0.05%             | 5 us      | 0.118 us      | at most 5 us     | startup (settle_us) |
-| Power, whole circuit         | 34 uW     | not measured  | at most 50 uW    | power (the transistor-level logic stops the run, Section 4) |
+- Run X, extracted: the `signoff run` of `.ci/run` on a clean clone of
+  commit 58990bb with an empty HOME, on 2026-12-24. Every bench that holds
+  the core simulated its extracted netlist (DRC clean, LVS match).
+- Run S, schematic: `signoff sim signoff/ribit.toml isrc supply startup
+  --schematic --corner tt,slow,fast --samples 0` and `signoff sim
+  signoff/ribit.toml power --schematic --corner tt`, outside CI, on commit
+  9f43fda, whose circuits, benches and layout script are those of 58990bb.
 
-The same benches at the other corners are given in the next table. The top
-bench runs at 0 and 100 C at every corner, and the slow corner is ss, wcs
-passives, 1.14 V and 0 C, the fast corner ff, bcs passives, 1.26 V and 100 C.
+Each cell gives the extracted figure first and the schematic figure after
+the slash. The corners are those of the locked limits: tt (1.2 V), slow (ss
+MOS, wcs passives, 1.14 V) and fast (ff MOS, bcs passives, 1.26 V). The
+isrc and startup benches run at the corner's supply, and the supply bench
+sets its own supply for each point (1.2 V for the temperature points).
 
-| Figure                   | tt               | slow              | fast              | Bench |
-|--------------------------|------------------|-------------------|-------------------|-------|
-| I_S at nominal trim      | 5.08 uA          | 3.80 uA           | 7.06 uA           | isrc |
-| Linearity of I(T)        | 1.52 C           | 1.60 C            | 1.44 C            | isrc |
-| Trim step error          | 12.1%            | 17.6%             | 5.4%              | isrc |
-| f_CCO at 0 and 100 C     | 93.7, 106.7 MHz  | 64.6, 80.7 MHz    | 121.2, 130.3 MHz  | top |
-| code_pct at 0 and 100 C  | 45.8, 52.1%      | 31.5, 39.4%       | 59.2, 63.6%       | top |
-| count_error_lsb          | 0                | 0                 | 0                 | top, both windows |
-| Supply sensitivity       | 0.255 C/mV       | 0.473 C/mV        | 0.531 C/mV        | supply |
-| Start-up to 0.05%        | 0.118 us         | 0.157 us          | 0.098 us          | startup |
+| Figure | Bench | tt | slow | fast | Limit |
+|--------|-------|----|------|------|-------|
+| I_S at 27 C, nominal trim (uA) | isrc | 4.95 / 4.99 | 3.53 / 3.55 | 7.28 / 7.38 | |
+| I slope, 0 to 100 C (ppm/K) | isrc | 1000 / 1027 | 1240 / 1263 | 722 / 753 | |
+| Linearity of I(T), worst of eight trim codes (C) | isrc | 0.143 / 0.172 | 0.479 / 0.503 | 0.490 / 0.455 | at most 1.0 |
+| f at 0 and 100 C, 1.2 V (MHz) | supply | 64.4, 82.8 / 70.0, 91.0 | 46.0, 59.1 / 50.3, 65.3 | 93.6, 119.4 / 101.2, 130.6 | |
+| f slope, 20 to 80 C (ppm/K) | supply | 2510 / 2617 | 2503 / 2605 | 2434 / 2551 | |
+| f slope over I slope | supply | 2.51 / 2.54 | 2.14 / 2.19 | 3.14 / 3.16 | |
+| Coarse LSB (C) | supply | 0.273 / 0.240 | 0.384 / 0.336 | 0.195 / 0.171 | at most 0.6 |
+| Supply sensitivity (C/mV) | supply | 0.366 / 0.350 | 0.396 / 0.380 | 0.348 / 0.331 | at most 0.5 (stretch 0.3) |
+| Reading error after the trim at 20 and 80 C (C) | supply | 3.60 / 3.62 | 3.31 / 3.32 | 3.86 / 3.89 | at most 0.9, open |
+| Start-up to 0.05% (us) | startup | 0.152 / 0.129 | 0.235 / 0.193 | 0.102 / 0.076 | at most 5 |
+| Power at 1.2 V and 27 C (uW) | power | 33.4 / 35.7 | | | at most 50 |
 
-All figures in both tables come from the `signoff run signoff/ribit.toml`
-inside one run of `.ci/run` on a clean clone, on schematics. The logic bench (`benches/logic/tb_ribit_ctrl.sv`
-through `python3 -m ribit.logic_bench`) reports 0 failures over 18 checked
-results.
+The power at tt is the whole sensor with the logic as kit cells on
+transistors, clocked by the real ring and buffer, in one run: core 9.02,
+buffer 6.24 and logic 18.18 uW extracted (run X), and core 9.10, buffer
+6.83 and logic 19.73 uW with the schematic core (run S), whose ring runs
+about 9% faster. The counter's activity figure was 100% extracted and
+101.3% on the schematic: the counter's first stage rises on every second
+ring edge, and its 38 rises were counted against 75 ring edges in the
+measured span.
+
+The whole circuit (core extracted, logic in Icarus through d_cosim)
+converted in both ranges with no count error at every corner, 0 and 100 C,
+and at tt and 27 C (run X, top bench, at the corner's supply). Its coarse
+codes were the following, with the share of coarse full scale and the ring's
+frequency over the window.
+
+| Corner | 0 C | 100 C |
+|--------|-----|-------|
+| tt     | 1287 (31.4%, 64.35 MHz) | 1655 (40.4%, 82.75 MHz) |
+| slow   | 859 (21.0%, 42.95 MHz)  | 1116 (27.2%, 55.80 MHz) |
+| fast   | 1975 (48.2%, 98.75 MHz) | 2494 (60.9%, 124.70 MHz) |
+
+At tt and 27 C the codes were 1372 coarse and 10977 fine (68.6 MHz). The
+limit on the coarse code is 10 to 90% of full scale.
+
+Under mismatch (run X, six fixed seeds at each corner, each matched device
+its own instance), the linearity of I(T) stayed between 0.148 and 0.490 C
+and the trim step error between 7.8 and 12.1% (limit 25%). The ring's
+current over I_S/2 drifted by at most 0.60% over 0 to 100 C (limit 1%) and
+lay within 8.5% of its nominal ratio (limit 15%). Without mismatch the
+ratio was 1.042, 1.026 and 1.059 at tt, slow and fast.
 
 ## 4. Open rows
 
 Every row of the specification that is not met, and every part that is not
 built yet, stands in `signoff/pending` with its figure and reason, and CI
-prints that file. The main open items are the following.
+prints that file. The open items are the following.
 
-- Linearity of I(T) is 1.44 to 1.60 C against the specification's 1.0 C.
-  The kit's diode PMOS gives VDD − VSG(T) a convex curvature that neither
-  rppd nor rhigh can cancel. Three attempts are recorded in
-  doc/design_notes.rst, Section 2.
-- Supply sensitivity is 0.531 C/mV at the fast corner against 0.5 C/mV.
-- The power bench stops with a time step too small inside the
-  transistor-level logic, so the power row has no figure yet
-  (doc/design_notes.rst, Section 4.9).
-- CI takes about 52 minutes, over its 30-minute aim, because each top run
-  at the fast corner takes 50 minutes.
-- The behavioural model, the agreement bench, the OpenROAD flow of the logic,
-  the core layout with its DRC, LVS and extraction, and the mismatch and
-  noise runs are not built yet. Every figure in this datasheet is therefore
-  from schematics.
+- The reading errs by 3.3 to 3.9 C at 0, 50 and 100 C after the two-point
+  trim (own row trim_error, limit 0.9 C, the error budget's allowance for
+  curvature). The ring's rail falls almost linearly with temperature and f
+  goes as one over it, so f(T) is convex. Rings whose f follows the current
+  more closely missed the supply row or bent more (design notes, Sections
+  3.11 and 3.15 to 3.23). The behavioural model's coarse error will carry
+  this bow.
+- The stretch row on supply sensitivity (0.3 C/mV) is missed at every
+  corner. It gates nothing.
+- The behavioural model, the agreement bench, the OpenROAD flow of the
+  logic, the second circuit fault that moves a figure of the model, the
+  noise estimate and the own scripts for the kit's LU.b and wide-metal
+  spacing rules are not built yet.
+- CI misses its time aims. `.ci/run` took 51 minutes on 8 cores (run X),
+  against the specification's aim of 30 and the plan's estimate of 40, and
+  its bench runs add up to about 290 minutes of CPU time, against the plan's
+  225, so a machine of 2 cores would run past CI's limit of 120 minutes. The
+  top bench's seven runs take 232 of those minutes. The kit's resistor
+  models and the logic's input bridge take most of their time (design notes,
+  Section 4.13; design review, Section 2).
 
 ## 5. Use
 
 The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys
-with read_slang, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 (numpy,
-matplotlib, pytest) and the sign-off tool `signoff`. `signoff run` judges
-every row against the locked limits in `signoff/ribit.limits.toml`. Only a
+with read_slang, KLayout with the kit's PCells, the IHP SG13G2 kit under
+`PDK_ROOT`, Python 3 (numpy, matplotlib, pytest) and the sign-off tool
+`signoff`. `signoff run` judges every row against the locked limits in
+`signoff/ribit.limits.toml` and `signoff/ribit_core.limits.toml`. Only a
 last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failure is on the pending list, and is not a sign-off.
 
-Two commands do all the set-up on a fresh machine.
+Two commands do all the set-up on a fresh machine. Their times are given in
+the following table.
 
-| Command                  | Action |
-|--------------------------|--------|
-| `make sim CORNER=tt`     | builds the logic and runs the whole sensor at tt (or `slow`, `fast`) through `signoff sim` |
-| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` |
+| Command                  | Action | Time |
+|--------------------------|--------|------|
+| `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | about 35 minutes at tt and 50 at fast, with three cores free (run X: 29 to 33 minutes for each tt run, 42 and 49 for the fast runs) |
+| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 51 minutes on 8 cores (run X), about 290 CPU minutes |
 
-Other targets are `make tables` (gm/ID, inverter-delay and resistor tables
-in build/tables, and the resistor choice in doc/), `make sizing` (prints the
-sizes used in the netlists), `make rtl` (the Icarus image for d_cosim) and
-`make netlist` (the logic as kit cells for the power bench). `.ci/run`
-installs what these use and calls `make test`.
+Other targets are `make layout` (the core's GDS in build/layout), `make
+tables` (gm/ID, inverter-delay and resistor tables in build/tables, and the
+resistor choice in doc/), `make sizing` (prints the sizes used in the
+netlists), `make rtl` (the Icarus image for d_cosim) and `make netlist` (the
+logic as kit cells for the power bench). `.ci/run` installs what these use
+and calls `make test`.
 
 ## 6. Documents
 
 - doc/design_review.rst: review findings, their fixes and the runs that
   cover them, with the CPU time of each bench.
-- doc/design_notes.rst: design failures met, with cause and fix, and the
-  linearity attempts.
+- doc/design_notes.rst: design failures met, with cause and fix, the
+  linearity attempts, both ring attempts and the core layout.
 - doc/resistor_choice.csv and doc/resistor_choice.png: the resistor sweep,
   generated by `python3 -m ribit.tables`.
+- doc/ribit_core_layout.png: the drawn core, generated by
+  layout/ribit_core_png.py.
