@@ -67,8 +67,12 @@ build: deps rtl netlist
 KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# The kit's PCell library writes and deletes preprocessed modules under
+# TMPDIR with fixed names, so two layouts built at once (the sign-off's fault
+# copies) race for them; each build gets a temporary folder of its own.
 layout:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/ribit_core.py
+	mkdir -p $(BUILD)/layout/tmp
+	TMPDIR=$(abspath $(BUILD)/layout/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/ribit_core.py
 
 # ----------------------------------------------------------------------------
 # Whole sensor at one corner

@@ -1524,3 +1524,20 @@ both rows and couple the nodes to each other, with 1.43 fF between n1 and
 n2 and 1.25 fF between n2 and ring, against 0.25 and 0.84 fF in one row.
 Neighbouring nodes of the ring move in opposite directions at an edge, so
 this coupling is the likely cause. The single row was kept.
+
+6.11 Layout builds racing in the kit's temporary files
+------------------------------------------------------
+
+In the ``signoff run`` of ``.ci/run`` on a clean clone of the commit that
+put the CPU-time row on the pending list, the build of the planted fault
+isrc_trim_swapped failed in ``make layout``: the kit's PCell library could
+not find /tmp/NoFillerStack_code_pre.py, loaded no PCell, and the layout
+script stopped with "the kit has no PCell pmos". The library writes each
+preprocessed PCell module to TMPDIR under a fixed name, loads it and
+deletes it, so two KLayout runs started at once (the fault copies are built
+side by side) remove each other's files. The sign-off counts a fault whose
+build fails as not caught, and the run failed. The same faults were built
+side by side in the earlier sign-off run without this error. ``make
+layout`` now gives KLayout a temporary folder of its own under
+build/layout.
+
