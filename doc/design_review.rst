@@ -243,7 +243,8 @@ a core counts its wait too.
 The benches add up to about 290 CPU minutes against the plan's 225. The
 whole of ``.ci/run`` took 3030 s of wall time on 8 cores, against the
 specification's aim of 30 minutes and the plan's estimate of 40, because
-the fast top run at 100 C takes 49 minutes. On a machine of 2 cores the
+the fast top run at 100 C takes 49 minutes. The CI run of commit
+db158fd, with the same circuits and benches, took 3606 s. On a machine of 2 cores the
 same work would run past CI's limit of 120 minutes. The row ci_time in
 signoff/pending holds this.
 The top bench's cost comes from the kit's resistor models, 162 of them in

@@ -162,7 +162,8 @@ prints that file. The open items are the following.
   logic, the second circuit fault that moves a figure of the model, the
   noise estimate and the own scripts for the kit's LU.b and wide-metal
   spacing rules are not built yet.
-- CI misses its time aims. `.ci/run` took 51 minutes on 8 cores (run X),
+- CI misses its time aims. `.ci/run` took 51 minutes on 8 cores (run X), and
+  60 in the CI run of commit db158fd with the same circuits and benches,
   against the specification's aim of 30 and the plan's estimate of 40, and
   its bench runs add up to about 290 minutes of CPU time, against the plan's
   225, so a machine of 2 cores would run past CI's limit of 120 minutes. The
