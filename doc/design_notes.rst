@@ -1018,13 +1018,14 @@ error, and keeps KLU for the extracted core.
 4.13 CPU time of the top bench
 ------------------------------
 
-The top bench costs about 30 to 50 CPU minutes a run on the extracted core,
-and its seven runs make most of the benches' total (Section 2 of the
-design review). Three remedies and one pair of them were tried on the
-first 40 us of the tt run at 27 C (``signoff sim`` of a copy of the deck
-with ``tran ... 40u``, one thread a run, five to eight runs side by side on
-8 cores, outside CI). The time is the wall time of each run, from its
-deck's and its code file's times.
+The top bench cost 24 to 49 CPU minutes a run on the extracted core in the
+sign-off run of ``.ci/run`` on a clean clone of commit 58990bb, and its
+seven runs make most of the benches' total (Section 2 of the design review).
+Three remedies and one pair of them were tried on the first 40 us of the tt
+run at 27 C of the same commit (``signoff sim`` of a copy of the deck with
+``tran ... 40u``, one thread a run, five to eight runs side by side on 8
+cores, outside CI). The time is the wall time of each run, from its deck's
+and its code file's times.
 
 .. list-table::
    :header-rows: 1
@@ -1528,16 +1529,15 @@ this coupling is the likely cause. The single row was kept.
 6.11 Layout builds racing in the kit's temporary files
 ------------------------------------------------------
 
-In the ``signoff run`` of ``.ci/run`` on a clean clone of the commit that
-put the CPU-time row on the pending list, the build of the planted fault
-isrc_trim_swapped failed in ``make layout``: the kit's PCell library could
-not find /tmp/NoFillerStack_code_pre.py, loaded no PCell, and the layout
-script stopped with "the kit has no PCell pmos". The library writes each
-preprocessed PCell module to TMPDIR under a fixed name, loads it and
-deletes it, so two KLayout runs started at once (the fault copies are built
-side by side) remove each other's files. The sign-off counts a fault whose
-build fails as not caught, and the run failed. The same faults were built
-side by side in the earlier sign-off run without this error. ``make
-layout`` now gives KLayout a temporary folder of its own under
-build/layout.
-
+In the ``signoff run`` of ``.ci/run`` on a clean clone of commit f9115eb,
+the build of the planted fault isrc_trim_swapped failed in ``make layout``:
+the kit's PCell library could not find /tmp/NoFillerStack_code_pre.py,
+loaded no PCell, and the layout script stopped with "the kit has no PCell
+pmos". The library writes each preprocessed PCell module to TMPDIR under a
+fixed name, loads it and deletes it, so two KLayout runs started at once
+(the fault copies are built side by side) remove each other's files. The
+sign-off counts a fault whose build fails as not caught, and the run failed.
+The same faults were built side by side in the sign-off run of commit
+58990bb without this error. ``make layout`` now gives KLayout a temporary
+folder of its own under build/layout, and in the CI run of commit db158fd
+all three faults were built and caught.

@@ -12,8 +12,9 @@ Ribit design review
 The plan was read by reviewers who had no part in it, and each finding below
 came with a failing case. A second read of the plan added S1 to S3, and a
 review of the first cut added C1 to C9. Every finding is listed with its
-severity, the fix taken and the test or run that covers it. Where the covering part is not built yet, the row says so and the
-part is on the pending list in ``signoff/pending``.
+severity, the fix taken and the test or run that covers it. Where the
+covering part is not built yet, the row says so and the part is on the
+pending list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +61,8 @@ part is on the pending list in ``signoff/pending``.
      - Faults aim at short benches only.
      - The planted faults aim at the isrc bench (rows ``linearity`` and
        ``trim_step``), the logic bench and the core's LVS. The fault phases
-       took 27 s and 4 s in run X (Section 2).
+       took 27 s in run X, and 24 s and 3 s (the core's) in the CI run of
+       commit db158fd (Section 2).
    * - R6
      - The logic power was budgeted 3 to 4 times low.
      - minor
@@ -240,15 +242,16 @@ a core counts its wait too.
      - five points of 4 us at a fixed current
      - no row uses it; run outside CI with ``signoff sim``
 
-The benches add up to about 290 CPU minutes against the plan's 225. The
-whole of ``.ci/run`` took 3030 s of wall time on 8 cores, against the
-specification's aim of 30 minutes and the plan's estimate of 40, because
-the fast top run at 100 C takes 49 minutes. The CI run of commit
-db158fd, with the same circuits and benches, took 3606 s. On a machine of 2 cores the
-same work would run past CI's limit of 120 minutes. The row ci_time in
+In run X the benches add up to about 290 CPU minutes against the plan's
+225. The whole of ``.ci/run`` took 3030 s of wall time on 8 cores, against the
+specification's aim of 30 minutes and the plan's estimate of 40, because the
+fast top run at 100 C takes 49 minutes. The CI run of commit db158fd, with
+the same circuits and benches, took 3606 s. On a machine of 2 cores the same
+work would run past CI's limit of 120 minutes. The row ci_time in
 signoff/pending holds this.
+
 The top bench's cost comes from the kit's resistor models, 162 of them in
-the extracted core, and from the logic's input bridge, which adds a third
-of the time points; the step cap and the tolerances gave at most 10% back
-(design notes, Section 4.13). The fault phase took 27 s, and the core's
-configuration 29 s by the times that its checks printed.
+the extracted core, and from the logic's input bridge, which adds a third of
+the time points; the step cap and the tolerances gave at most 10% back
+(design notes, Section 4.13). In run X the fault phase took 27 s, and the
+core's configuration 29 s by the times that its checks printed.

@@ -16,14 +16,14 @@ trim at 20 and 80 C maps the count to temperature. The supply is 1.14 to
 The resistor string is 62% rhigh and 38% rsil by resistance. Rsil's positive
 temperature coefficient cancels most of rhigh's negative one, and the
 concave 1/R of the mix cancels the convex VDD − VSG(T) of the diode, so I(T)
-is straight within 0.5 C at every corner and trim code. The core (current
-source, decoupling and ring) is drawn by a KLayout script, and every bench
-that instantiates the core simulates its extracted netlist.
+is straight within 0.5 C at every corner and trim code (run X of Section 3).
+The core (current source, decoupling and ring) is drawn by a KLayout script,
+and every bench that instantiates the core simulates its extracted netlist.
 
-The reading still bends after the trim by 3.3 to 3.9 C, because the ring's
-frequency goes as its current over its rail voltage and that rail falls
-almost linearly with temperature. Section 4 lists this and every other open
-row.
+The reading still bends after the trim by 3.3 to 3.9 C (run X), because the
+ring's frequency goes as its current over its rail voltage and that rail
+falls almost linearly with temperature. Section 4 lists this and every other
+open row.
 
 ## 1. Block diagram
 
@@ -54,9 +54,10 @@ level above joins to vdd. It is there so that the branch current can be
 measured on the extracted core, and the isrc and supply benches feed it from
 a source of its own.
 
-The drawn core is 198 × 144 um (28,636 um²), and is shown in the following
-picture (doc/ribit_core_layout.png, made by layout/ribit_core_png.py from the
-GDS that `make layout` writes). The rsil serpentines are most of its area.
+The drawn core is 198 × 144 um (28,636 um², as `make layout` prints it at
+commit 58990bb), and is shown in the following picture
+(doc/ribit_core_layout.png, made by layout/ribit_core_png.py from the GDS
+that `make layout` writes). The rsil serpentines are most of its area.
 
 ![Core layout](doc/ribit_core_layout.png)
 
@@ -118,8 +119,8 @@ buffer 6.24 and logic 18.18 uW extracted (run X), and core 9.10, buffer
 6.83 and logic 19.73 uW with the schematic core (run S), whose ring runs
 about 9% faster. The counter's activity figure was 100% extracted and
 101.3% on the schematic: the counter's first stage rises on every second
-ring edge, and its 38 rises were counted against 75 ring edges in the
-measured span.
+ring edge, and the first stages of the two counters rose 38 times in all
+against 75 ring edges in the measured span.
 
 The whole circuit (core extracted, logic in Icarus through d_cosim)
 converted in both ranges with no count error at every corner, 0 and 100 C,
@@ -149,15 +150,15 @@ Every row of the specification that is not met, and every part that is not
 built yet, stands in `signoff/pending` with its figure and reason, and CI
 prints that file. The open items are the following.
 
-- The reading errs by 3.3 to 3.9 C at 0, 50 and 100 C after the two-point
-  trim (own row trim_error, limit 0.9 C, the error budget's allowance for
-  curvature). The ring's rail falls almost linearly with temperature and f
-  goes as one over it, so f(T) is convex. Rings whose f follows the current
+- The reading errs by 3.3 to 3.9 C at 0, 50 and 100 C (run X) after the
+  two-point trim (own row trim_error, limit 0.9 C, the error budget's
+  allowance for curvature). The ring's rail falls almost linearly with
+  temperature and f goes as one over it, so f(T) is convex. Rings whose f follows the current
   more closely missed the supply row or bent more (design notes, Sections
   3.11 and 3.15 to 3.23). The behavioural model's coarse error will carry
   this bow.
 - The stretch row on supply sensitivity (0.3 C/mV) is missed at every
-  corner. It gates nothing.
+  corner (run X: 0.348 to 0.396 C/mV). It gates nothing.
 - The behavioural model, the agreement bench, the OpenROAD flow of the
   logic, the second circuit fault that moves a figure of the model, the
   noise estimate and the own scripts for the kit's LU.b and wide-metal
@@ -187,7 +188,7 @@ the following table.
 | Command                  | Action | Time |
 |--------------------------|--------|------|
 | `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | about 35 minutes at tt and 50 at fast, with three cores free (run X: 29 to 33 minutes for each tt run, 42 and 49 for the fast runs) |
-| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 51 minutes on 8 cores (run X), about 290 CPU minutes |
+| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 51 minutes on 8 cores (run X) and 60 in the CI run of commit db158fd, about 290 CPU minutes (run X) |
 
 Other targets are `make layout` (the core's GDS in build/layout), `make
 tables` (gm/ID, inverter-delay and resistor tables in build/tables, and the
