@@ -1,0 +1,69 @@
+* points -- oscillator frequency at three temperatures for the behavioural model
+
+* ============================================================================
+* points.sp -- f and I_S of the core and buffer at 0, 50 and 100 C
+* ============================================================================
+* ribit.model_bench fills in the tokens: the corner's models (header) and
+* the netlists of the listed blocks.
+
+.include @HEADER@
+.include @NETLIST@
+
+* ----------------------------------------------------------------------------
+* Supply and static trim
+* ----------------------------------------------------------------------------
+* The supply ramps in 0.2 us through 1 ohm, as in the whole circuit but
+* faster. The ring is never started from an operating point, because its
+* DC point is metastable.
+vsupply  source    0      pwl(0 0 0.2u {vdd})
+rsupply  source    vdd    1
+vsense   sense_src 0      pwl(0 0 0.2u {vdd})
+rsense   sense_src sense  1
+rtrim2   vdd   trim2 1k
+rtrim1   trim1 0     1k
+rtrim0   trim0 0     1k
+
+* ----------------------------------------------------------------------------
+* Core, buffer and the logic's clock pins
+* ----------------------------------------------------------------------------
+* The same 21 fF of clock pins as in ribit_top.
+xcore    vdd sense 0 trim2 trim1 trim0 ring  ribit_core
+xbuf     vdd 0 ring cco_clk                  ribit_buf
+xpins    cco_clk 0 cap_cmim w=3.7u l=3.7u
+
+* ----------------------------------------------------------------------------
+* Points
+* ----------------------------------------------------------------------------
+* Each point is its own transient. reset restores the deck's temperature,
+* so the point's own follows it. ribit.model_bench measures f and I_S from
+* 0.5 to 1.5 us, after the start-up check. A 0.2 ns step read f within
+* 0.025% of a 0.1 ns step at every point at tt, in half the CPU time; at
+* 0.25 ns the numerical jitter failed the settling check.
+* KLU, because the extracted core couples the rsil segments through many
+* small capacitors, which the default solver took fourteen times longer on.
+.options klu
+
+.control
+set num_threads=1
+save v(cco_clk) vsense#branch
+
+reset
+option temp=0
+tran 0.2n 1.5u 0 0.2n
+write points_t0.raw v(cco_clk) vsense#branch
+destroy all
+
+reset
+option temp=50
+tran 0.2n 1.5u 0 0.2n
+write points_t50.raw v(cco_clk) vsense#branch
+destroy all
+
+reset
+option temp=100
+tran 0.2n 1.5u 0 0.2n
+write points_t100.raw v(cco_clk) vsense#branch
+rusage totcputime
+.endc
+
+.end
