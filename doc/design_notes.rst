@@ -8,7 +8,7 @@ Ribit design notes
 
 Each note below records a design failure that was met, its cause and the
 fix, for the first cut (Sections 1 to 4) and the second (Sections 3.6 on,
-5 and 6). Figures name the run that produced them.
+5 to 7). Figures name the run that produced them.
 
 1. Sensing current
 ==================
@@ -1541,3 +1541,128 @@ The same faults were built side by side in the sign-off run of commit
 58990bb without this error. ``make layout`` now gives KLayout a temporary
 folder of its own under build/layout, and in the CI run of commit db158fd
 all three faults were built and caught.
+
+7. Count noise estimate
+=======================
+
+The figures of this section are an estimate from .noise, because ngspice has
+no periodic noise analysis and the ring's operating point is metastable. They
+come from ``python3 -m ribit.noise CORNER`` (``ribit/noise.py``) at tt, slow
+and fast, on the schematic blocks of commit 82781e0, outside CI.
+
+7.1 Method
+----------
+
+A transient of the sensing branch, the bias, the ring and the buffer from a
+0.1 us supply ramp gives the ring's mean rail voltage, its mean supply
+current, its frequency and the slopes of n1, all over whole periods from 0.4
+to 0.8 us. Each ring node carries an estimated wire load of 3.5 fF and the
+rail 19.7 fF, the part of each net that the extracted core couples to vss
+(Section 6.9). The ring then ran at 64.9, 40.7 and 118.2 MHz at tt, slow and
+fast, 5% below the extracted top runs at the same corners (run X of the
+datasheet, Section 3).
+
+The first .noise deck holds ribit_isrc at the nominal code 3'b100, ribit_bias
+and the ring's four source units, whose sizes are read from ribit_cco by
+instance name when the deck is written. A voltage source at the ring's mean
+rail voltage stands in for the ring. The source units form a current source,
+so this load draws the ring's mean current, and at every corner it drew
+within 0.02% of the running ring's mean. The noise of its current is
+S_I(f), swept from 1 Hz to 1 GHz.
+
+The second deck holds the ring's three stages as drawn, on a rail held at
+the same mean voltage, with the loop opened at the gate of XP1 and XN1. A
+noiseless 1 Gohm resistor from the ring node and a 1 F capacitor hold that
+gate at the trip point for DC and at ground over the whole sweep, so the
+first stage is loaded by the next stage's gate as in the ring. The white
+part of the noise at n1 (every source except the devices' flicker sources)
+is integrated from 1 Hz to 100 times its -3 dB frequency. Dividing it by the
+transient's rise and fall slopes at the trip point gives the jitter of a
+rising and of a falling edge, and their rms is the jitter of one edge. Both
+decks name the Sparse solver, because KLU breaks .noise.
+
+The count over a window W follows f W, and f is taken to follow the ring
+current one for one, so the fractional frequency noise is S_y = S_I/I^2.
+The count's variance from the current is f^2 W^2 times the integral of
+S_y(nu) sinc^2(pi nu W) over nu, with S_y one-sided, which gives f^2 S_y W/2
+for a white S_y. The stages' white jitter accumulates over f W periods of
+six edges each. The two parts are added as a root-sum-square.
+
+S_I falls as 1/f over its bottom decade (exponent -1.000 at every corner),
+so the integral grows by the same amount for each decade of its low end.
+The low end is 1 Hz, the bottom of the sweep. It covers readings taken within
+about one second of each other and leaves slower wander of the current to
+drift, which this estimate does not cover. The table gives what each further
+decade adds. The top decade of S_I is flat (exponent +0.06 or less), and the
+sinc^2 weight leaves less than 1% of the integral above 1 GHz.
+
+The stages' own flicker noise, which moves their trip point and the rail
+slowly, is left out, and so is the buffer.
+
+7.2 Results
+-----------
+
+The estimate at each corner is given in the following table. LSB are counts
+of the window in question, so a fine LSB is an eighth of a coarse one.
+
+==============================================  ============  ============  ============
+Figure                                          tt            slow          fast
+==============================================  ============  ============  ============
+Mean rail voltage (V)                           0.505         0.563         0.422
+Ring current I (uA)                             2.593         1.811         3.903
+S_I at 1 Hz and 1 GHz (pA/rtHz)                 561, 1.24     443, 1.07     716, 1.50
+Current noise, window-weighted, coarse (ppm)    687           776           581
+Current noise, window-weighted, fine (ppm)      606           685           514
+Sigma from the current, coarse (LSB)            0.891         0.633         1.374
+Sigma from jitter, coarse (LSB)                 0.033         0.023         0.060
+Sigma combined, coarse (LSB)                    0.892         0.633         1.376
+Sigma from the current, fine (LSB)              6.30          4.46          9.71
+Sigma from jitter, fine (LSB)                   0.094         0.065         0.170
+Sigma combined, fine (LSB)                      6.30          4.46          9.71
+Each decade below 1 Hz adds, coarse (LSB^2)     0.18          0.09          0.43
+Stage noise at n1 (mV rms)                      1.22          1.19          1.29
+Stage bandwidth (kHz)                           66            4.9           1046
+Edge slope, rise and fall (V/ns)                0.170, 0.303  0.115, 0.250  0.264, 0.364
+Jitter of one edge (ps)                         5.8           8.1           4.3
+CPU time, transient and noise decks (s)         10.2, 0.6     11.1, 0.6     14.6, 0.7
+==============================================  ============  ============  ============
+
+The window-weighted current noise is the rms fractional error of f W over
+one window. Flicker noise of the current source sets the estimate at every
+corner. Flicker sources give 98% of the current's coarse variance, the ring's
+four source units 68% of it and M1 32%, in proportion to their gate areas.
+The resistor string gives 0.02%, and the stages' jitter 0.1 to 0.2% of the
+combined variance.
+
+The stage held at its trip point carries only 9 nA at tt, so n1 is a slow
+node there and its bandwidth spans far more than one edge. As a hand check,
+the shot noise of the 2.59 uA that charges n1 during a rise, integrated over
+the 1.26 ns from 0 V to the trip point on 15 fF (I over the rise slope),
+gives 1.5 mV against 1.22 mV from .noise. The jitter part stays more than 20
+times below the current part in either case.
+
+Every kit poly resistor makes thermal noise in .noise. One unit of rhigh and
+of rsil as drawn in ribit_isrc and one rppd unit (w = 1 um, l = 20 um), each
+fed 1 uA, gave a density at 1 MHz within 0.01% of sqrt(4kTR) at every
+corner, in a deck that took 0.2 to 0.3 s of CPU. They also carry flicker
+noise of their own.
+
+7.3 Flicker noise above its allowance
+-------------------------------------
+
+The error budget allows 0.05 C for CCO jitter and flicker noise (Ribit
+architecture, Section 6). Dividing the window-weighted current noise by the
+slope of f from 20 to 80 C (2510, 2503 and 2434 ppm/K at tt, slow and fast,
+supply bench in run X of the datasheet, Section 3) gives 0.27, 0.31 and
+0.24 C rms in coarse mode and 0.24, 0.27 and 0.21 C in fine mode, four to
+six times the allowance at one sigma. The current's relative noise is the
+flicker noise of M1 and of the ring's source units times their gm/I, which
+weak inversion makes large, and each unit has only 2.5 um2 of gate. A longer
+window hardly helps, because flicker noise leaves the relative noise of a
+window almost independent of its length.
+
+No fix is made here. The flicker variance falls with gate area, so meeting
+the allowance needs about 20 to 40 times the gate area of M1 and the ring's
+source, which moves their operating point and the slope of the current at
+the fast corner, or a larger share of the error budget. The behavioural model
+adds this estimate to its error figures at its stated number of sigmas.

@@ -80,8 +80,13 @@ pending list in ``signoff/pending``.
    * - R8
      - .noise with the ring present starts from a metastable point.
      - minor
-     - Noise from .noise of the bias chain without the ring, plus one stage.
-     - Model, not built yet (pending).
+     - Noise from .noise of the bias chain without the ring, plus one stage,
+       both on the mean rail voltage of a short transient of the running
+       ring. The figures are labelled an estimate.
+     - ``python3 -m ribit.noise`` at tt, slow and fast on the schematic
+       blocks, outside CI (design notes, Section 7), and its unit tests
+       ``tests/test_noise.py``. The model bench that will call it is not
+       built yet (pending).
    * - R9
      - A range change in mid-window could cut a window.
      - minor
