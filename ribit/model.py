@@ -118,13 +118,12 @@ def window(range_name):
 # Counts
 # ----------------------------------------------------------------------------
 
-def count_bounds(mean, full_scale, spread=0.0):
+def count_bounds(mean, full_scale):
     """Lowest and highest count of a window that holds mean edges on average.
 
     A window asynchronous to the ring counts floor(mean + phase) for a phase
     anywhere in [0, 1), so both floor(mean) and floor(mean) + 1 occur unless
-    mean is a whole number. spread widens both ends by the noise allowance.
-    The counter stops at full scale.
+    mean is a whole number. The counter stops at full scale.
     """
     nearest = round(mean)
     if abs(mean - nearest) < WHOLE_COUNT:
@@ -132,21 +131,19 @@ def count_bounds(mean, full_scale, spread=0.0):
     else:
         low = math.floor(mean)
         high = low + 1
-    return (min(float(full_scale), max(0.0, low - spread)),
-            min(float(full_scale), high + spread))
+    return min(float(full_scale), max(0.0, low)), min(float(full_scale), high)
 
 
-def trim_codes(params, range_name, trim, sigmas=SIGMAS):
+def trim_codes(params, range_name, trim):
     """Bounds of each trim point's code in counts of range_name.
 
     Trim codes are fine counts, divided by 8 for the coarse range.
     """
-    spread = sigmas * params["noise"]["fine_sigma_lsb"]
     scale = FINE_PER_COARSE if range_name == "coarse" else 1
     codes = []
     for temp in trim:
         mean = frequency(params, temp) * window("fine")
-        low, high = count_bounds(mean, FULL_SCALE["fine"], spread)
+        low, high = count_bounds(mean, FULL_SCALE["fine"])
         codes.append((low / scale, high / scale))
     return codes
 
@@ -158,27 +155,45 @@ def reading(count, trim, code_low, code_high):
     return trim[0] + (count - code_low) * (trim[1] - trim[0]) / (code_high - code_low)
 
 
+def noise_c(params, range_name, trim, temp, step):
+    """Standard deviation of the reading in C from count noise.
+
+    The reading's count and both trim codes are independent. The line
+    carries a trim code's noise to temperature T with weights 1 - x and x,
+    where x = (T - T1) / (T2 - T1); step is the line's C per count.
+    """
+    scale = FINE_PER_COARSE if range_name == "coarse" else 1
+    reading_sigma = params["noise"][f"{range_name}_sigma_lsb"]
+    trim_sigma = params["noise"]["fine_sigma_lsb"] / scale
+    x = (temp - trim[0]) / (trim[1] - trim[0])
+    return abs(step) * math.sqrt(reading_sigma ** 2 + ((1 - x) ** 2 + x ** 2) * trim_sigma ** 2)
+
+
 def evaluate(params, range_name="coarse", trim=(20.0, 80.0), sigmas=SIGMAS, temps=TEMPS):
     """Code, worst error and resolution at every temperature.
 
-    The error at a temperature is the worst over both possible counts of the
-    reading and of each trim point, each widened by sigmas of count noise.
+    The quantization error at a temperature is the worst over both possible
+    counts of the reading and of each trim point. The noise estimate, at
+    sigmas standard deviations, widens it on the same side.
     """
     check_range(range_name)
     check_trim(trim)
-    spread = sigmas * params["noise"][f"{range_name}_sigma_lsb"]
     full_scale = FULL_SCALE[range_name]
-    trim_first, trim_second = trim_codes(params, range_name, trim, sigmas)
+    trim_first, trim_second = trim_codes(params, range_name, trim)
+    step = (trim[1] - trim[0]) / (np.mean(trim_second) - np.mean(trim_first))
     mean = frequency(params, temps) * window(range_name)
 
     rows = []
     for temp, counts in zip(temps, mean):
-        low, high = count_bounds(counts, full_scale, spread)
         errors = [reading(count, trim, first, second) - temp
-                  for count in (low, high) for first in trim_first for second in trim_second]
-        worst = max(errors, key=abs)
+                  for count in count_bounds(counts, full_scale)
+                  for first in trim_first for second in trim_second]
+        quantization = max(errors, key=abs)
+        spread = sigmas * noise_c(params, range_name, trim, temp, step)
         rows.append({"temp_c": float(temp), "code": int(math.floor(counts)),
-                     "mean_count": float(counts), "error_c": float(worst)})
+                     "mean_count": float(counts), "quantization_c": float(quantization),
+                     "noise_c": float(spread),
+                     "error_c": float(quantization + math.copysign(spread, quantization))})
 
     # One count's step in temperature, from f's local slope
     table = params["sense"]["temp_c"]
@@ -187,8 +202,8 @@ def evaluate(params, range_name="coarse", trim=(20.0, 80.0), sigmas=SIGMAS, temp
     slope = (frequency(params, above) - frequency(params, below)) / (above - below) * window(range_name)
     if np.any(slope <= 0):
         raise ModelError("the count does not rise with temperature")
-    for row, step in zip(rows, 1.0 / slope):
-        row["resolution_c"] = float(step)
+    for row, step_c in zip(rows, 1.0 / slope):
+        row["resolution_c"] = float(step_c)
     return rows
 
 
@@ -267,10 +282,11 @@ def main(argv=None):
     print(f"parameters: {path} (run {source['run']}, corner {source.get('corner')}, "
           f"{source.get('netlist', 'netlist not named')})")
     print(f"range {args.range}, trim at {trim[0]:g} and {trim[1]:g} C, "
-          f"noise estimate at {args.sigmas:g} sigma")
-    print(f"{'T (C)':>6} {'code':>6} {'error (C)':>10} {'resolution (C/LSB)':>19}")
+          f"noise estimate from .noise at {args.sigmas:g} sigma")
+    print(f"{'T (C)':>6} {'code':>6} {'error (C)':>10} {'of it noise (C)':>16} {'resolution (C/LSB)':>19}")
     for row in rows:
-        print(f"{row['temp_c']:6.0f} {row['code']:6d} {row['error_c']:10.3f} {row['resolution_c']:19.4f}")
+        print(f"{row['temp_c']:6.0f} {row['code']:6d} {row['error_c']:10.3f} "
+              f"{row['noise_c']:16.3f} {row['resolution_c']:19.4f}")
     error, error_temp = worst(rows, "error_c")
     resolution, resolution_temp = worst(rows, "resolution_c")
     print(f"worst error {error:.3f} C at {error_temp:.0f} C")

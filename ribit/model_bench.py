@@ -92,7 +92,7 @@ def read_point(path):
 # Parameters
 # ----------------------------------------------------------------------------
 
-def simulate(workdir, header, netlist, source):
+def simulate(workdir, header, netlist, source, with_noise=True):
     """Run the block simulations and return the model's parameter set."""
     workdir = pathlib.Path(workdir)
     run_deck("sense", workdir, header, netlist)
@@ -106,10 +106,22 @@ def simulate(workdir, header, netlist, source):
             raise BenchError(f"I_S at {temp} C is {point['current'] * 1e6:.4f} uA in the transient "
                              f"and {swept * 1e6:.4f} uA in the sweep")
 
-    estimate = noise.estimate(workdir / "noise", header, netlist, source)
-    frequency_mid = float(np.mean([point["f"] for point in points.values()]))
-    sigmas = {name: noise.count_sigma_lsb(estimate, frequency_mid, model.window(name))
-              for name in model.WINDOW_PERIODS}
+    # Count noise at the middle point's frequency; the agreement compares mean
+    # counts and leaves it out.
+    if with_noise:
+        estimate = noise.estimate(workdir / "noise", header, [netlist], source["vdd"])
+        counts = noise.count_figures(estimate, f=points[POINT_TEMPS[1]]["f"])
+        sigmas = {name: counts[name]["total"] for name in model.WINDOW_PERIODS}
+        summary = {
+            "current_a": estimate["current"],
+            "edge_jitter_s": estimate["edge_jitter"],
+            "coarse_current_sigma_lsb": counts["coarse"]["current"],
+            "coarse_jitter_sigma_lsb": counts["coarse"]["jitter"],
+            "coarse_flicker_share": counts["coarse"]["flicker_share"],
+        }
+    else:
+        sigmas = {name: 0.0 for name in model.WINDOW_PERIODS}
+        summary = {"left_out": "mean counts only"}
 
     params = {
         "source": source,
@@ -123,9 +135,10 @@ def simulate(workdir, header, netlist, source):
         },
         "noise": {
             "estimate": "from .noise of the bias chain and of one ring stage, not a transient noise run",
+            "sigmas_added": model.SIGMAS,
             "coarse_sigma_lsb": sigmas["coarse"],
             "fine_sigma_lsb": sigmas["fine"],
-            "details": estimate.get("summary", {}),
+            "details": summary,
         },
     }
     model.check_params(params)

@@ -40,10 +40,6 @@ def test_count_stops_at_full_scale():
     assert model.count_bounds(4200.3, 4095) == (4095, 4095)
 
 
-def test_noise_widens_both_ends():
-    assert model.count_bounds(1100.5, 4095, spread=3.0) == (1097, 1104)
-
-
 # ----------------------------------------------------------------------------
 # Errors and resolution
 # ----------------------------------------------------------------------------
@@ -76,10 +72,11 @@ def test_reading_noise_at_three_sigma():
     assert abs(rows[0]["error_c"]) == pytest.approx(0.6, abs=1e-9)
 
 
-def test_trim_noise_moves_the_line():
-    # A fine count off by 3 at 20 C is 3/8 coarse count, moved to 10 C by 7/6
+def test_trim_noise_carried_by_the_line():
+    # At 10 C, x = -1/6: weights 7/6 and 1/6 on 1/8 count at 0.2 C a count
     rows = model.evaluate(linear_params(fine_sigma=1.0), "coarse", temps=np.array([10.0]))
-    assert abs(rows[0]["error_c"]) > 0.05
+    expected = 3 * 0.2 * (1 / 8) * ((7 / 6) ** 2 + (1 / 6) ** 2) ** 0.5
+    assert abs(rows[0]["error_c"]) == pytest.approx(expected, rel=1e-6)
 
 
 def test_falling_count_is_refused():
