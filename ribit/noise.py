@@ -50,9 +50,10 @@ SPARE_UNIT = {"rppd": "w=1u l=20u"}
 # Acceptance
 # ----------------------------------------------------------------------------
 SUM_TOLERANCE = 0.01
-TOP_SLOPE_LIMIT = 0.1
+TOP_SLOPE_LIMIT = 0.9
 FLICKER_SLOPE = (-1.4, -0.6)
 TAIL_LIMIT = 0.01
+TRIP_TOLERANCE = 10e-3
 CURRENT_AGREEMENT = 0.02
 RAIL_HALVES_LIMIT = 2e-3
 STAGE_BANDWIDTHS = 100.0
@@ -177,7 +178,11 @@ def log_slope(frequency, psd, first, last):
 
 
 def check_ends(frequency, psd):
-    """Exponents of the bottom and top decades of a current spectrum, which must be 1/f and flat or falling."""
+    """Exponents of the bottom and top decades of a current spectrum.
+
+    The bottom must fall as 1/f. The top may still rise, as long as the
+    window's 1/f^2 weighting makes the part above the sweep converge.
+    """
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
     if np.any(psd <= 0):
@@ -258,8 +263,11 @@ def window_integral(frequency, psd, window, low=LOW_END, tail_limit=TAIL_LIMIT):
         nu = np.geomspace(start, top, max(3, int(GRID_PER_DECADE * np.log10(top / start)) + 1))
         total += np.trapezoid(density(nu) / (2 * (np.pi * nu * window) ** 2), nu)
 
-    # Above the sweep, at the top's density
-    tail = psd[-1] / (2 * np.pi ** 2 * window ** 2 * top)
+    # Above the sweep, the top decade's power law continued
+    rise = max(0.0, log_slope(frequency, psd, top / 10, top)) if frequency[0] <= top / 10 else 0.0
+    if rise >= 1.0:
+        raise NoiseError(f"top decade rises as f^{rise:.2f}, so the window integral does not converge")
+    tail = psd[-1] / (2 * np.pi ** 2 * window ** 2 * top * (1.0 - rise))
     if tail_limit is not None and tail > tail_limit * total:
         raise NoiseError(f"the sweep's top at {top:.3g} Hz leaves {100 * tail / total:.1f}% of the integral")
     return float(total)
@@ -634,7 +642,9 @@ def estimate(workdir, header, netlists, vdd):
     log = _run(stage_deck(header, vdd, devices, ring["rail"]), workdir, "stage", cpu)
     _check_sparse(log, "stage")
     trip, output, _ = _operating_point(workdir / "stage_op.raw", ["v(hold)", "v(n1)", "i(vrail)"])
-    if abs(trip - output) > 1e-3:
+    # Mismatch moves each stage's trip point by a few mV, and the loop holds
+    # the third stage's, so the first stage's output differs by as much.
+    if abs(trip - output) > TRIP_TOLERANCE:
         raise NoiseError(f"stage did not settle at its trip point ({trip:.4f} V in, {output:.4f} V out)")
     stage = read_spectrum(workdir / "stage_noise.raw")
     white = stage.white()

@@ -72,7 +72,7 @@ def test_larger_current_gives_smaller_sigma():
     assert two == pytest.approx(one / 2, rel=1e-9)
 
 
-def test_rising_spectrum_fails_at_the_top():
+def test_spectrum_rising_as_f_fails_at_the_top():
     psd = 1e-30 * SWEEP
     with pytest.raises(NoiseError, match="top"):
         noise.count_sigma_lsb((SWEEP, psd), CURRENT, F0, noise.COARSE_WINDOW)
@@ -132,13 +132,26 @@ def test_bandwidth_needs_a_fall():
         noise.stage_bandwidth(SWEEP, np.full_like(SWEEP, 1e-12))
 
 
+def test_rising_top_widens_the_tail():
+    # Above the sweep, a density rising as f^0.5 from sqrt(10) times the flat
+    # top weighs 2 sqrt(10) times the flat tail: the limit falls either side.
+    flat = 1e-24 * (1 + 1e5 / SWEEP)
+    rising = flat * np.where(SWEEP > 1e8, np.sqrt(SWEEP / 1e8), 1.0)
+    window = noise.COARSE_WINDOW
+    total = noise.window_integral(SWEEP, rising, window, tail_limit=None)
+    tail = 2 * np.sqrt(10) * flat[-1] / (2 * np.pi ** 2 * window ** 2 * SWEEP[-1])
+    noise.window_integral(SWEEP, rising, window, tail_limit=1.01 * tail / total)
+    with pytest.raises(NoiseError, match="leaves"):
+        noise.window_integral(SWEEP, rising, window, tail_limit=0.99 * tail / total)
+
+
 def test_ends_of_a_good_spectrum():
     low, high = noise.check_ends(SWEEP, flicker_and_white(SWEEP))
     assert low == pytest.approx(-1.0, abs=0.01)
     assert abs(high) < 0.01
 
 
-@pytest.mark.parametrize("psd", [np.full_like(SWEEP, 1e-24), 1e-24 * (1 + 1e5 / SWEEP + SWEEP / 1e8),
+@pytest.mark.parametrize("psd", [np.full_like(SWEEP, 1e-24), 1e-24 * (1 + 1e5 / SWEEP + (SWEEP / 1e8) ** 2),
                                  1e-24 * (1e5 / SWEEP) ** 2])
 def test_ends_refused(psd):
     with pytest.raises(NoiseError):
