@@ -263,12 +263,15 @@ def window_integral(frequency, psd, window, low=LOW_END, tail_limit=TAIL_LIMIT):
         nu = np.geomspace(start, top, max(3, int(GRID_PER_DECADE * np.log10(top / start)) + 1))
         total += np.trapezoid(density(nu) / (2 * (np.pi * nu * window) ** 2), nu)
 
-    # Above the sweep, the top decade's power law continued
+    # Above the sweep, the top decade's power law continued. Without a
+    # limit (a block's share of the total) the tail is not judged.
+    if tail_limit is None:
+        return float(total)
     rise = max(0.0, log_slope(frequency, psd, top / 10, top)) if frequency[0] <= top / 10 else 0.0
     if rise >= 1.0:
         raise NoiseError(f"top decade rises as f^{rise:.2f}, so the window integral does not converge")
     tail = psd[-1] / (2 * np.pi ** 2 * window ** 2 * top * (1.0 - rise))
-    if tail_limit is not None and tail > tail_limit * total:
+    if tail > tail_limit * total:
         raise NoiseError(f"the sweep's top at {top:.3g} Hz leaves {100 * tail / total:.1f}% of the integral")
     return float(total)
 
