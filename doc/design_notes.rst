@@ -8,7 +8,7 @@ Ribit design notes
 
 Each note below records a design failure that was met, its cause and the
 fix, for the first cut (Sections 1 to 4) and the second (Sections 3.6 on,
-5 to 7). Figures name the run that produced them.
+5 to 8). Figures name the run that produced them.
 
 1. Sensing current
 ==================
@@ -1666,3 +1666,93 @@ the allowance needs about 20 to 40 times the gate area of M1 and the ring's
 source, which moves their operating point and the slope of the current at
 the fast corner, or a larger share of the error budget. The behavioural model
 adds this estimate to its error figures at its stated number of sigmas.
+
+8. Layout rules measured by the project
+=======================================
+
+Two of the kit's layout rules are measured on the drawn core by a script of
+the project's own, ``python3 -m ribit.rules GDS`` (``ribit/rules.py``), in
+addition to the kit's DRC deck. The script reads the GDS and its one top
+cell, and takes every layer number by name from the kit's KLayout layer map.
+It fails on a missing or unreadable GDS, on a second top cell, on a layer
+that the map does not hold and on N+ active with no tie at all.
+
+The bench ``rules`` of the core's configuration runs it on
+build/layout/ribit_core.gds at tt alone, because no corner bears on a
+geometric measure. The bench also gives it the extracted netlist, which must
+hold ribit_core with the same ports as the labels of the GDS, so the figures
+are those of the cell that sign-off extracted.
+
+8.1 Substrate ties (LU.b)
+-------------------------
+
+N+ active is Activ outside pSD and the nSD block, within PWell. PWell is the
+cell's extent outside NWell and the PWell block, as in the kit's deck. A
+substrate tie is Activ under pSD within PWell that holds a contact, which is
+stricter than the kit's deck, since the deck also counts P+ active without a
+contact.
+
+The figure ``lu_b_max_um`` is the largest Euclidean distance from any point
+of N+ active to the nearest tie. The N+ area is cut into rectangular cells,
+and a cell is halved while its centre's distance plus its half diagonal
+exceeds the largest distance found so far, down to a diagonal of 5 nm. The
+figure is therefore exact to 2.5 nm. N+ active that is not Manhattan fails.
+Note that the kit's deck flags only an N+ shape with no part within 20 um of
+a tie, while this figure covers every part of each shape.
+
+8.2 Wide-line spacing
+---------------------
+
+The script checks the rules of the following table, under the kit's rule
+names. A line is wide where it is wider than the given width, and the space
+applies where a wide line and a neighbour on its layer run in parallel over
+more than the given run.
+
+========  ==================  ==============  ============  =========
+Rule      Layer               Wider than      Run over      Space
+========  ==================  ==============  ============  =========
+M1.e      Metal1              0.30 um         1 um          0.22 um
+M1.f      Metal1              10 um           10 um         0.60 um
+Mn.e      Metal2 to Metal5    0.39 um         1 um          0.24 um
+Mn.f      Metal2 to Metal5    10 um           10 um         0.60 um
+TM2.bR    TopMetal2           5 um            50 um         5 um
+========  ==================  ==============  ============  =========
+
+The wide part of a layer is its merged metal shrunk by half the width and
+grown back, so a line of exactly the width is not wide. Each edge of a wide
+part is paired with every metal edge that faces it on the same layer, and a
+pair closer than the space whose projection exceeds the run is a violation.
+``wide_space_violations`` counts the merged markers of all rules. The check
+runs without shielding, because the wide part lies on the metal and its
+coincident edges would shield every neighbour. With shielding on, KLayout's
+separation check found no pair between two 0.5 um lines 1.5 um apart when
+searched to 2.4 um. The smallest space beside a wide line over the run is searched up to
+ten times the rule's space and printed for each rule.
+
+The known-answer tests (``tests/test_rules.py``) draw N+ areas 15, 25 and
+14.42 um (diagonal) from a tie, a worst area and a nearest tie in both
+orders, wide Metal2 lines with a 2 um run beside a neighbour at 0.23 and
+0.25 um, a pair of 0.3 um lines at 0.21 um, a run of 0.8 um, the 10 um and
+TopMetal2 cases, and a missing, garbled, cut or foreign-layer GDS.
+
+8.3 Results
+-----------
+
+The figures of the drawn core are given in the following table, from
+``signoff sim signoff/ribit_core.toml rules`` at commit 399fe81 after
+``make layout``. The run took 1.9 s of CPU with sign-off's extraction, of
+which the script took 0.7 s.
+
+==============================  ===============  ==========  ====================
+Figure                          Value            Limit       Note
+==============================  ===============  ==========  ====================
+lu_b_max_um                     2.059 um         20 um       x 8.83, y 110.85 um
+wide_space_violations           0                0
+Smallest space, M3.e            1.500 um         0.24 um     Metal3 trunks
+==============================  ===============  ==========  ====================
+
+Every NMOS column carries its own ptap1, so the worst point is the far corner
+of an NMOS group unit from its tie. Metal1 and Metal4 to Metal5 hold wide
+parts with no neighbour over 1 um of run within ten times the space, Metal5
+has one line over 10 um wide with none within 6 um, and Metal2, the 10 um
+rules of Metal1 to Metal4, and TopMetal2 hold no wide line.
