@@ -16,6 +16,7 @@ DECKS = ROOT / "benches" / "model"
 SCHEMATICS = ["ribit_core", "ribit_isrc", "ribit_bias", "ribit_cco", "ribit_buf"]
 
 POINT_TEMPS = (0, 50, 100)
+POINT_STEP = {"tt": "0.2n", "slow": "0.2n", "fast": "0.1n"}
 RAMP_END = 0.2e-6
 MEASURE_START = 0.5e-6
 MEASURE_SPAN = 1.0e-6
@@ -41,10 +42,10 @@ def fill(template, **tokens):
     return text
 
 
-def run_deck(name, workdir, header, netlist):
+def run_deck(name, workdir, header, netlist, **tokens):
     template = (DECKS / f"{name}.sp").read_text()
     try:
-        return spice.run(fill(template, HEADER=header, NETLIST=netlist), workdir, name)
+        return spice.run(fill(template, HEADER=header, NETLIST=netlist, **tokens), workdir, name)
     except spice.SimulationError as exc:
         raise BenchError(str(exc)) from exc
 
@@ -98,7 +99,9 @@ def simulate(workdir, header, netlist, source, with_noise=True):
     run_deck("sense", workdir, header, netlist)
     temps, current = read_sense(workdir / "sense.txt")
 
-    run_deck("points", workdir, header, netlist)
+    if source["corner"] not in POINT_STEP:
+        raise BenchError(f"no time step for corner {source['corner']!r}")
+    run_deck("points", workdir, header, netlist, STEP=POINT_STEP[source["corner"]])
     points = {temp: read_point(workdir / f"points_t{temp}.raw") for temp in POINT_TEMPS}
     for temp, point in points.items():
         swept = float(np.interp(temp, temps, current))

@@ -36,9 +36,10 @@ xpins    cco_clk 0 cap_cmim w=3.7u l=3.7u
 * ----------------------------------------------------------------------------
 * Each point is its own transient. reset restores the deck's temperature,
 * so the point's own follows it. ribit.model_bench measures f and I_S from
-* 0.5 to 1.5 us, after the start-up check. A 0.2 ns step read f within
-* 0.025% of a 0.1 ns step at every point at tt, in half the CPU time; at
-* 0.25 ns the numerical jitter failed the settling check.
+* 0.5 to 1.5 us, after the start-up check. The step is 0.2 ns at tt and
+* slow, which read f within 0.025% of a 0.1 ns step at tt in half the CPU
+* time, and 0.1 ns at fast, where a 0.2 ns step left about 50 steps in a
+* period and its numerical jitter failed the settling check.
 * KLU, because the extracted core couples the rsil segments through many
 * small capacitors, which the default solver took fourteen times longer on.
 .options klu
@@ -49,19 +50,19 @@ save v(cco_clk) vsense#branch
 
 reset
 option temp=0
-tran 0.2n 1.5u 0 0.2n
+tran @STEP@ 1.5u 0 @STEP@
 write points_t0.raw v(cco_clk) vsense#branch
 destroy all
 
 reset
 option temp=50
-tran 0.2n 1.5u 0 0.2n
+tran @STEP@ 1.5u 0 @STEP@
 write points_t50.raw v(cco_clk) vsense#branch
 destroy all
 
 reset
 option temp=100
-tran 0.2n 1.5u 0 0.2n
+tran @STEP@ 1.5u 0 @STEP@
 write points_t100.raw v(cco_clk) vsense#branch
 rusage totcputime
 .endc
