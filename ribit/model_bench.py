@@ -16,7 +16,7 @@ DECKS = ROOT / "benches" / "model"
 SCHEMATICS = ["ribit_core", "ribit_isrc", "ribit_bias", "ribit_cco", "ribit_buf"]
 
 POINT_TEMPS = (0, 50, 100)
-POINT_STEP = {"tt": "0.2n", "slow": "0.2n", "fast": "0.15n"}
+POINT_STEP = {"tt": "0.2n", "slow": "0.25n", "fast": "0.15n"}
 RAMP_END = 0.2e-6
 MEASURE_START = 0.5e-6
 MEASURE_SPAN = 1.0e-6

@@ -37,10 +37,11 @@ xpins    cco_clk 0 cap_cmim w=3.7u l=3.7u
 * Each point is its own transient. reset restores the deck's temperature,
 * so the point's own follows it. ribit.model_bench measures f and I_S from
 * 0.5 to 1.5 us, after the start-up check. ribit.model_bench sets the step
-* for the corner: 0.2 ns at tt and slow, which read f within 0.025% of a
-* 0.1 ns step at tt in half the CPU time, and 0.15 ns at fast, where a
-* 0.2 ns step left about 50 steps a period and its numerical jitter failed
-* the settling check. At fast, 0.15 ns read f within 0.03% of 0.1 ns.
+* for the corner, about 60 to 70 steps a period at 100 C: 0.2 ns at tt,
+* which read f within 0.025% of a 0.1 ns step in half the CPU time, 0.25 ns
+* at slow and 0.15 ns at fast, where a 0.2 ns step left about 50 steps a
+* period and its numerical jitter failed the settling check. At fast,
+* 0.15 ns read f within 0.03% of 0.1 ns.
 * KLU, because the extracted core couples the rsil segments through many
 * small capacitors, which the default solver took fourteen times longer on.
 .options klu
