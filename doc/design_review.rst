@@ -47,7 +47,11 @@ pending list in ``signoff/pending``.
      - serious
      - Trim codes from fine counts divided by 8, counts taken as
        floor(f W + phase) with the phase swept.
-     - Model, not built yet (pending).
+     - ``ribit/model.py`` and its tests ``tests/test_model.py`` (a mean of
+       1100.5 counts gives both 1100 and 1101, reversed or equal trim
+       points are refused). Rows ``coarse_error`` and
+       ``coarse_error_mismatch`` at every corner and seed (model bench runs
+       M of the README).
    * - R4
      - Frequency points measured an oscillator still starting.
      - serious
@@ -85,8 +89,8 @@ pending list in ``signoff/pending``.
        ring. The figures are labelled an estimate.
      - ``python3 -m ribit.noise`` at tt, slow and fast on the schematic
        blocks, outside CI (design notes, Section 7), and its unit tests
-       ``tests/test_noise.py``. The model bench that will call it is not
-       built yet (pending).
+       ``tests/test_noise.py``. The model bench calls it in every run at
+       every corner and seed (runs M of the README).
    * - R9
      - A range change in mid-window could cut a window.
      - minor
@@ -119,11 +123,12 @@ pending list in ``signoff/pending``.
      - A model error taken from one window phase can pass where the other
        possible count misses.
      - serious
-     - The model's error figures are to be the worst over both possible
-       counts of the reading and of each fine trim code, at every
-       temperature, with the noise estimate added at a stated number of
-       sigmas.
-     - Model, not built yet (pending, with this rule).
+     - The model's error figures are the worst over both possible counts
+       of the reading and of each fine trim code, at every temperature,
+       with the noise estimate added at three sigmas.
+     - ``model.evaluate`` in ``ribit/model.py``, with known-answer tests of
+       a half count (0.1 C either way at 10.1 C) and of the noise carried
+       by the trim line. Model bench runs M of the README.
    * - C1
      - No mix of rppd and rhigh made I(T) straight: 1.44 to 1.60 C against
        the specification's 1.0 C.

@@ -17,7 +17,10 @@ FINE_PER_COARSE = 8
 TEMPS = np.arange(0, 101, 1.0)
 SIGMAS = 3.0
 WHOLE_COUNT = 1e-9
-DEFAULT_PARAMS = "build/signoff/ribit/spec/model/{corner}/model_params.json"
+SEARCHED_PARAMS = (
+    "build/signoff/ribit/spec/model/{corner}/model_params.json",
+    "build/model/{corner}/model_params.json",
+)
 
 
 class ModelError(RuntimeError):
@@ -241,17 +244,24 @@ def parse_trim(text):
 
 def find_params(args):
     """Parameter file from the command line, else the last sign-off run's,
-    else new block simulations at the corner."""
+    else the last one of this command, else new block simulations at the
+    corner."""
     if args.params:
         return pathlib.Path(args.params)
-    path = pathlib.Path(DEFAULT_PARAMS.format(corner=args.corner))
-    if path.exists():
-        return path
+    for pattern in SEARCHED_PARAMS:
+        path = pathlib.Path(pattern.format(corner=args.corner))
+        if path.exists():
+            return path
     if args.no_sim:
-        raise ModelError(f"no parameter file {path}: run the model bench at {args.corner} "
+        raise ModelError(f"no parameter file at {args.corner}: run the model bench "
                          "(signoff sim signoff/ribit.toml model) or drop --no-sim")
+    # Run as a script, this module is not the ribit.model that the bench
+    # imports, so the bench's errors are caught by their base class.
     from ribit import model_bench
-    return model_bench.simulate_outside(args.corner)
+    try:
+        return model_bench.simulate_outside(args.corner)
+    except RuntimeError as exc:
+        raise ModelError(str(exc)) from exc
 
 
 def main(argv=None):

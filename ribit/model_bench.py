@@ -150,9 +150,10 @@ def simulate(workdir, header, netlist, source, with_noise=True):
 
 
 def schematic_netlist(workdir):
+    """The schematic blocks in one file, as the noise decks read subcircuits from it."""
     path = pathlib.Path(workdir) / "blocks.sp"
-    lines = [f".include {ROOT / 'circuits' / (cell + '.sp')}" for cell in SCHEMATICS]
-    path.write_text("* schematic blocks of the core and buffer\n" + "\n".join(lines) + "\n")
+    parts = [(ROOT / "circuits" / f"{cell}.sp").read_text() for cell in SCHEMATICS]
+    path.write_text("* schematic blocks of the core and buffer\n" + "\n".join(parts))
     return path
 
 

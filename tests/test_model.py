@@ -163,3 +163,9 @@ def test_command_line_refuses_garbled_parameters(tmp_path, capsys):
     path.write_text("not json")
     assert model.main(["--params", str(path)]) == 2
     assert "unreadable" in capsys.readouterr().err
+
+
+def test_command_line_without_parameters_stops(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert model.main(["--corner", "slow", "--no-sim"]) == 2
+    assert "no parameter file at slow" in capsys.readouterr().err
