@@ -196,7 +196,9 @@ def evaluate(params, range_name="coarse", trim=(20.0, 80.0), sigmas=SIGMAS, temp
         rows.append({"temp_c": float(temp), "code": int(math.floor(counts)),
                      "mean_count": float(counts), "quantization_c": float(quantization),
                      "noise_c": float(spread),
-                     "error_c": float(quantization + math.copysign(spread, quantization))})
+                     "error_c": float(quantization + math.copysign(spread, quantization)),
+                     "error_low_c": float(min(errors) - spread),
+                     "error_high_c": float(max(errors) + spread)})
 
     # One count's step in temperature, from f's local slope
     table = params["sense"]["temp_c"]
