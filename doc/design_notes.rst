@@ -1756,3 +1756,132 @@ of an NMOS group unit from its tie. Metal1 and Metal4 to Metal5 hold wide
 parts with no neighbour over 1 um of run within ten times the space, Metal5
 has one line over 10 um wide with none within 6 um, and Metal2, the 10 um
 rules of Metal1 to Metal4, and TopMetal2 hold no wide line.
+
+9. Behavioural model and agreement
+==================================
+
+The model (``ribit/model.py``) computes the count of each window from
+f(T) = I_S(T)/Q(T). I_S(T) is a DC sweep of the extracted core at nominal
+trim from 0 to 100 C in 1 C steps. Q(T) is the charge that I_S delivers in
+one ring period, I_S/f, at 0, 50 and 100 C from three transients of the
+extracted core and the buffer, and is taken as the quadratic through them.
+A window of W holds f·W edges on average, and an asynchronous count is
+floor(f·W + phase), so the model takes both neighbouring counts. The error
+at each temperature is the worst over both counts of the reading and of
+each trim point's fine count (divided by 8 for coarse codes), widened by
+three standard deviations of the count noise estimate of Section 7, which
+the two-point line carries to the reading with weights 1 − x and x
+(x = (T − 20)/60) for the trim points and 1 for the reading.
+
+The model bench (``python3 -m ribit.model_bench``, a command bench of
+signoff/ribit.toml) runs the sweep, the transients and the noise estimate
+through the header and netlist that signoff gives it, so the parameters
+come from the same corner and mismatch seed as the run. It writes them to
+model_params.json in its run folder, where ``python -m ribit.model`` finds
+the last sign-off run's.
+
+9.1 Transient points
+--------------------
+
+Each point ramps the supply in 0.2 us, checks that f stays within 0.05% of
+its settled value over every window of eight periods before 0.5 us, and
+measures f from 0.5 to 1.5 us, whose halves must agree within 0.01%. The
+step was the first cost. At 0.1 ns, three points took 73 s of CPU at tt on
+the extracted core, and each time point costs the same (15,224 points in
+22 s for one point, 0.85 ms of it in the kit's device models). A 0.2 ns
+step read f within 0.025% of 0.1 ns at tt in half the time (hand runs of
+benches/model/points.sp at tt, core extracted at commit 92bb70d), but at
+fast it left about 50 steps a period and the numerical jitter, 0.07% from
+window to window at 0 C, failed the settling check at every seed. The
+bench now steps 0.2 ns at tt, 0.25 ns at slow and 0.15 ns at fast, which
+reads f within 0.03% of a 0.1 ns step there. The noise estimate's ring
+transient runs at 0.1 ns over 0.3 to 0.6 us in the bench, and gave the
+same count noise within 0.1% at slow and fast as the 0.05 ns, 0.8 us runs
+of Section 7.
+
+9.2 Results
+-----------
+
+The figures below are from ``signoff sim signoff/ribit.toml model --corner
+C`` for each corner, with its six mismatch seeds, at commit 25a5c64 (tt at
+4a851f8, whose benches and circuits are the same). The bench's 21 runs took
+16.7 minutes of CPU in all (322, 263 and 419 s at tt, slow and fast, user
+and system time of each ``signoff sim`` command with its children, by
+``/usr/bin/time``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - f at 0, 50 and 100 C (MHz)
+     - 64.47, 72.74, 82.89
+     - 43.02, 48.83, 55.88
+     - 99.03, 110.64, 125.11
+     -
+   * - Count noise, coarse / fine (LSB, one sigma)
+     - 1.00 / 7.06
+     - 0.76 / 5.35
+     - 1.29 / 9.09
+     -
+   * - Coarse error (C)
+     - 4.99
+     - 4.95
+     - 5.24
+     - 2.0
+   * - of it, bow of f(T) with quantization (C)
+     - 3.70
+     - 3.55
+     - 4.07
+     -
+   * - Coarse error, six seeds (C)
+     - 4.94 to 5.20
+     - 4.78 to 5.22
+     - 5.05 to 5.34
+     - 2.0
+   * - Coarse resolution (C/LSB)
+     - 0.334
+     - 0.473
+     - 0.239
+     - 0.6
+   * - Fine resolution (C/LSB)
+     - 0.0417
+     - 0.0592
+     - 0.0299
+     - 0.1
+   * - Fine error (C, stretch)
+     - 4.89
+     - 4.78
+     - 5.07
+     - 1.0
+
+Every error is worst at 100 C. The resolution is worst at 0 C, where f's
+slope is smallest. The coarse error misses its limit by the same bow as the
+supply bench's trim error (Section 3.11), and the noise estimate adds
+1.2 to 1.4 C at three sigma (Section 7.3). Both rows stay open.
+
+9.3 Agreement
+-------------
+
+The agreement bench (``python3 -m ribit.agreement_bench``) runs the same
+block simulations without the noise estimate, then the whole circuit on
+transistors (core extracted, buffer, logic in Icarus through d_cosim) for
+one coarse conversion on the top bench's timeline, and compares the code
+with the model's mean count at the corner's temperature.
+
+AGREEMENT_TABLE
+
+9.4 Fault on the ring's source
+------------------------------
+
+The planted fault ``cco_source_length`` draws the ring's four source units
+at 1 um, the length of an earlier ring's starving devices, instead of M1's
+0.5 um. With the layout redrawn, the model bench at tt (``signoff sim
+signoff/ribit.toml model --corner tt --samples 0`` on a patched copy of
+commit 4d6c69f with the noise estimate of commit b69075a) read f of 45.2 to
+54.3 MHz and a coarse resolution of
+0.836 C/LSB, so the row coarse_resolution fails. At slow the same copy's
+0 C point did not settle within 0.5 us, and the bench failed its own check.

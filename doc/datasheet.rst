@@ -1,0 +1,312 @@
+.. ===========================================================================
+.. datasheet.rst -- Ribit temperature sensor datasheet
+.. ===========================================================================
+
+=====================================
+Ribit temperature sensor, IHP SG13G2
+=====================================
+
+Ribit is a time-domain temperature sensor for IHP SG13G2. A poly resistor
+string in series with one diode-connected sg13_lv PMOS draws a current
+I(T) ≈ (VDD − VSG(T))/R(T). A current-starved ring oscillator runs from a
+copy of that current, and the conversion logic counts the ring's rising
+edges over a window of one or eight periods of a 50 kHz reference clock. A
+two-point trim at 20 and 80 C maps the count to temperature.
+
+1. Features
+===========
+
+- Coarse conversion at 50 kS/s (one 20 us window), fine conversion at
+  6.25 kS/s (eight windows), back to back with no dead time.
+- Coarse resolution 0.33 to 0.47 C/LSB and fine resolution 0.04 to
+  0.06 C/LSB over 0 to 100 C at every corner.
+- Sensing current straight within 0.5 C over 0 to 100 C at every corner and
+  trim code, from a resistor string of rhigh and rsil.
+- One supply of 1.14 to 1.26 V, 33 uW at 1.2 V and 27 C.
+- 3-bit static resistor trim of the sensing current.
+- Core of 198 × 144 um drawn with the kit's PCells, clean in the kit's DRC
+  and matched in LVS.
+
+2. Block diagram
+================
+
+The signal path is shown below.
+
+::
+
+                +--------------------------- core -----------------------------+
+   trim[2:0] -->| ribit_isrc --VBIASP--> ribit_bias (decoupling)               |
+                | R(T) + M1   --VBIASP--> ribit_cco (4 M1 units, shared rail)   |--ring--> ribit_buf --cco_clk--> ribit_ctrl --> code[14:0], valid
+                +--------------------------------------------------------------+                                 ^
+                                                                          clk_ref, rst_n, range ------------------+
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Block
+     - Function
+   * - ribit_isrc
+     - Sensing branch: 25 steps of one rhigh and one rsil unit in series
+       with the diode PMOS M1 (eight 5u/0.5u units), three NMOS switches
+       that short 4, 2 and 1 steps of the string
+   * - ribit_bias
+     - 0.22 pF MIM decoupling of VBIASP
+   * - ribit_cco
+     - Four of M1's units feed a shared rail at I_S/2, and three inverters
+       on that rail form the ring
+   * - ribit_buf
+     - Ratioed first stage for the ring's 0 to 0.5 V swing, then two
+       inverters that drive cco_clk
+   * - ribit_ctrl
+     - Two 15-bit ripple counters in ping-pong, clock gates steered from a
+       synchronised phase bit, window sequencing and the result register
+
+3. Pins
+=======
+
+The pins are listed in the following table. The trim is a static pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 8 66
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - vdd, vss
+     - supply
+     - 1
+     - One supply for the analog blocks and the logic
+   * - clk_ref
+     - input
+     - 1
+     - 50 kHz reference clock
+   * - rst_n
+     - input
+     - 1
+     - Asynchronous reset, active low, released through a two-flop
+       synchroniser in each clock domain
+   * - range
+     - input
+     - 1
+     - 0 selects a window of one reference period and 1 selects eight.
+       Synchronous to clk_ref, sampled at each window boundary
+   * - trim
+     - input
+     - 3
+     - Resistor trim code, nominal 3'b100. The sensing current rises with
+       the code
+   * - code
+     - output
+     - 15
+     - Last count. Coarse full scale is 4095 (bits 11:0), fine full scale
+       32767
+   * - valid
+     - output
+     - 1
+     - High for one reference period from each update of code
+
+The first window opens at the third rising clk_ref edge after rst_n rises.
+Every window opens on a clk_ref rising edge and is complete, so every
+result is valid. A result is presented on the falling clk_ref edge 10 us
+after its window closes. A counter stops at full scale.
+
+4. Operating conditions
+=======================
+
+The sensor is specified over the conditions in the following table. The
+corners that every figure below is simulated at are tt (typical MOS and
+passives, 1.2 V, 27 C), slow (ss MOS, worst-case passives, 1.14 V, 0 C) and
+fast (ff MOS, best-case passives, 1.26 V, 100 C). Temperature sweeps run
+from 0 to 100 C at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.14
+     - 1.20
+     - 1.26
+     - V
+   * - Junction temperature
+     - 0
+     -
+     - 100
+     - C
+   * - Reference clock clk_ref
+     -
+     - 50
+     -
+     - kHz
+   * - Trim temperatures of the two-point trim
+     -
+     - 20, 80
+     -
+     - C
+
+5. Electrical characteristics
+=============================
+
+The following table gives each figure as its minimum, its value at tt and
+its maximum over the three corners, and its worst over the temperature
+sweep where the figure is taken over one. Errors are taken after a
+two-point trim at 20 and 80 C made at the supply of the run, with trim codes
+from fine counts. Figures marked (model) come from the behavioural model
+(``python -m ribit.model``), whose parameters come from block simulations
+with the core extracted at the same corner. The others are transistor
+figures with the core extracted and the buffer as its schematic. The runs
+are named in Section 7.
+
+.. Begin of the part generated by python3 -m ribit.datasheet plot
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 10 10 10 8
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Sensing current I_S at the corner temperature, nominal trim
+     - 3.53
+     - 4.95
+     - 7.28
+     - uA
+   * - Linearity of I(T), worst of eight trim codes
+     - 0.143
+     - 0.143
+     - 0.490
+     - C
+   * - Oscillator frequency at 0 C
+     - 46.0
+     - 64.4
+     - 93.6
+     - MHz
+   * - Oscillator frequency at 100 C
+     - 59.1
+     - 82.8
+     - 119.4
+     - MHz
+   * - Coarse resolution, worst over 0 to 100 C
+     - 0.239
+     - 0.334
+     - 0.473
+     - C/LSB
+   * - Fine resolution, worst over 0 to 100 C
+     - 0.0299
+     - 0.0417
+     - 0.0592
+     - C/LSB
+   * - Coarse error after trim at 20 and 80 C, with quantization and noise
+     - 4.95
+     - 4.99
+     - 5.24
+     - C
+   * - Coarse error, worst of six mismatch samples at each corner
+     - 5.20
+     - 5.20
+     - 5.34
+     - C
+   * - Fine error after trim at 20 and 80 C
+     - 4.78
+     - 4.89
+     - 5.07
+     - C
+   * - Supply sensitivity over 1.14 to 1.26 V at 27 C
+     - 0.348
+     - 0.366
+     - 0.396
+     - C/mV
+   * - Coarse code at 0 C, share of full scale
+     - 21.0
+     - 31.4
+     - 48.2
+     - %
+   * - Coarse code at 100 C, share of full scale
+     - 27.2
+     - 40.4
+     - 60.9
+     - %
+   * - Start-up from a 1 us supply ramp to 0.05%
+     - 0.102
+     - 0.152
+     - 0.235
+     - us
+   * - Supply power in coarse mode at 1.2 V and 27 C
+     -
+     - 33.4
+     -
+     - uW
+   * - Model coarse code against the whole circuit
+     - 0.148
+     - 0.183
+     - 0.183
+     - %
+
+.. End of the part generated by python3 -m ribit.datasheet plot
+
+The coarse and fine errors miss the specification's limits of 2.0 C and
+1.0 C (the fine one a stretch goal). The ring's frequency goes as its
+current over its rail voltage, and the rail falls almost linearly with
+temperature, so the count bends by about 3.5 C against the line through
+the trim points. The count noise, estimated from .noise and added at three
+standard deviations, adds about 1.3 C. The flicker noise of M1 and of the
+ring's source units gives almost all of it.
+
+6. Typical characteristics
+==========================
+
+The worst error after the trim against temperature is shown below for each
+corner (model, with quantization over both counts of the reading and of the
+trim codes, and the noise estimate at three standard deviations).
+
+.. image:: datasheet_error.png
+
+The coarse code against temperature is shown below. The lines are the
+model's mean count, and the points are codes of the whole circuit on
+transistors: the top bench at 0 and 100 C and the agreement bench at the
+corner's temperature.
+
+.. image:: datasheet_code.png
+
+The ring's frequency against the supply at 27 C is shown below (supply
+bench, core extracted, nominal trim).
+
+.. image:: datasheet_supply.png
+
+The drawn core is shown below (``make layout``, picture by
+layout/ribit_core_png.py).
+
+.. image:: ribit_core_layout.png
+
+7. Runs
+=======
+
+The figures and curves above come from the runs in the following table.
+The tables and curves are written by ``python3 -m ribit.datasheet plot``
+from doc/datasheet_values.json, which ``python3 -m ribit.datasheet
+collect`` gathers from the runs' folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Benches
+     - Run
+   * - isrc, supply, startup, top, power, ratio
+     - RUN_SIGNOFF
+   * - model
+     - RUN_MODEL
+   * - agreement
+     - RUN_AGREEMENT
