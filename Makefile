@@ -50,12 +50,12 @@ $(BUILD)/rtl/ribit_ctrl.vvp: $(RTL)
 netlist: $(BUILD)/syn/ribit_ctrl_cells.sp
 
 # Yosys scripts expand no environment variables, so the Liberty is linked.
-$(BUILD)/syn/ribit_ctrl.v: $(RTL) syn/ribit_ctrl.ys
+$(BUILD)/syn/ribit_ctrl.json: $(RTL) syn/ribit_ctrl.ys
 	mkdir -p $(dir $@)
 	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(BUILD)/syn/stdcell_typ.lib
 	yosys -q -l $(BUILD)/syn/yosys.log -s syn/ribit_ctrl.ys
 
-$(BUILD)/syn/ribit_ctrl_cells.sp: $(BUILD)/syn/ribit_ctrl.v ribit/cellnet.py
+$(BUILD)/syn/ribit_ctrl_cells.sp: $(BUILD)/syn/ribit_ctrl.json ribit/cellnet.py
 	$(PYTHON) -m ribit.cellnet $< $@
 
 build: deps rtl netlist
