@@ -909,7 +909,7 @@ because the shim takes the first root's ports. The image is compiled with
 read_slang rejected an instance named ``cell``, a reserved SystemVerilog
 word that Icarus never saw inside its ``ifdef``, so it was renamed.
 ``$isunknown({code, valid})`` returned 1 in Icarus with both known, so the
-bench tests each output on its own.
+bench compares every bit of code and valid with x and z on its own.
 
 4.7 Transistor-level logic speed
 --------------------------------

@@ -41,7 +41,7 @@ def parse_failures(text):
     return int(values[0])
 
 
-def compile_bench(build):
+def compile_bench(build, extra=()):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise LogicBenchError(f"{tool} is not on PATH")
@@ -49,15 +49,15 @@ def compile_bench(build):
     image = build / "tb_ribit_ctrl.vvp"
     image.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-Wall", "-o", str(image)]
-    command += [str(ROOT / source) for source in SOURCES]
+    command += [str(ROOT / source) for source in SOURCES] + [str(source) for source in extra]
     proc = subprocess.run(command, capture_output=True, text=True)
     if proc.returncode != 0 or not image.exists():
         raise LogicBenchError(f"iverilog failed:\n{proc.stdout}{proc.stderr}")
     return image
 
 
-def run_bench(build, timeout=600):
-    image = compile_bench(build)
+def run_bench(build, timeout=600, extra=()):
+    image = compile_bench(build, extra)
     try:
         proc = subprocess.run(["vvp", "-n", str(image)], cwd=build,
                               capture_output=True, text=True, timeout=timeout)

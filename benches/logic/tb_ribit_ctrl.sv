@@ -34,6 +34,17 @@ module tb_ribit_ctrl;
     $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
   endtask
 
+  // Every bit of code and valid is compared with x and z on its own, so that
+  // one undriven or unreset bit fails wherever it sits in the vector.
+  function automatic string unknown_bits();
+    string names;
+    names = "";
+    for (int i = 14; i >= 0; i--)
+      if (code[i] === 1'bx || code[i] === 1'bz) names = {names, $sformatf(" code[%0d]", i)};
+    if (valid === 1'bx || valid === 1'bz) names = {names, " valid"};
+    return names;
+  endfunction
+
   // ==========================================================================
   // Stimulus clocks
   // ==========================================================================
@@ -137,8 +148,6 @@ module tb_ribit_ctrl;
   // ==========================================================================
 
   // unknown outputs after the first reset
-  // Each output is tested on its own because Icarus 13 returned 1 from
-  // $isunknown on the concatenation of the two when both were known.
   bit  reset_seen = 1'b0;
   real last_negedge = -1.0;
   real last_reset   = -1.0;
@@ -147,8 +156,8 @@ module tb_ribit_ctrl;
   always @(negedge rst_n)   last_reset   = $realtime;
 
   always @(code or valid) begin
-    if (reset_seen && ($isunknown(code) || $isunknown(valid)))
-      fail($sformatf("unknown output code=%b valid=%b", code, valid));
+    if (reset_seen && unknown_bits() != "")
+      fail($sformatf("unknown output bits:%s", unknown_bits()));
     if (reset_seen && $realtime != last_negedge && $realtime != last_reset)
       fail($sformatf("output moved away from a falling clk_ref edge (code=%0d valid=%b)", code, valid));
   end
@@ -185,7 +194,7 @@ module tb_ribit_ctrl;
         updates++;
         if (valid !== 1'b1)
           fail("valid low when a result is due");
-        if ($isunknown(code) || code > expected + 1 || code + 1 < expected)
+        if (unknown_bits() != "" || code > expected + 1 || code + 1 < expected)
           fail($sformatf("code %0d, edges in window %0d", code, expected));
         if (ideal >= 0 && (code > ideal + 1 || code + 1 < ideal))
           fail($sformatf("code %0d, f*W %0d", code, ideal));
@@ -250,7 +259,9 @@ module tb_ribit_ctrl;
     // reset with clocks running
     #1 rst_n = 1'b0;
     #1 reset_seen = 1'b1;
-    if ($isunknown(code) || $isunknown(valid) || code !== 15'd0 || valid !== 1'b0)
+    if (unknown_bits() != "")
+      fail($sformatf("unknown output bits in reset:%s", unknown_bits()));
+    if (code !== 15'd0 || valid !== 1'b0)
       fail($sformatf("outputs not cleared in reset: code=%b valid=%b", code, valid));
 
     // coarse then fine after release
@@ -299,7 +310,9 @@ module tb_ribit_ctrl;
     set_cco(80.0);
     rst_n = 1'b0;
     #0.5;
-    if ($isunknown(code) || $isunknown(valid) || code !== 15'd0 || valid !== 1'b0)
+    if (unknown_bits() != "")
+      fail($sformatf("unknown output bits in a second reset:%s", unknown_bits()));
+    if (code !== 15'd0 || valid !== 1'b0)
       fail("outputs not cleared by an asynchronous reset");
     held_code = '0;
     at_us(849.9995); rst_n = 1'b1;
