@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps tables sizing rtl netlist build layout sim test pytest signoff clean
+.PHONY: all deps tables sizing rtl netlist build layout flow sim test pytest signoff clean
 
 all: build
 
@@ -73,6 +73,15 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	mkdir -p $(BUILD)/layout/tmp
 	TMPDIR=$(abspath $(BUILD)/layout/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/ribit_core.py
+
+# ----------------------------------------------------------------------------
+# Logic through the kit's OpenROAD flow, into build/flow
+# ----------------------------------------------------------------------------
+
+FLOW_HOME ?= /opt/orfs/flow
+
+flow:
+	FLOW_HOME=$(FLOW_HOME) $(PYTHON) -m ribit.flow_bench
 
 # ----------------------------------------------------------------------------
 # Whole sensor at one corner
