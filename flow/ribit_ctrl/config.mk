@@ -31,8 +31,15 @@ export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(RIBIT_FLOW)/make_tracks.tcl
 
 # clock tree
+# Trees are built on the two input clocks only. Each ripple stage's net
+# carries a generated clock to one clock pin and data to two more pins, and
+# the tree builder would otherwise put six buffers on every stage.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_ARGS         = -sink_clustering_enable -repair_clock_nets \
+                          -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                          -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                          -clk_nets {cco_clk clk_ref}
 
 # routing and fill
 export FASTROUTE_TCL = $(RIBIT_FLOW)/fastroute.tcl
