@@ -64,6 +64,18 @@ def parse_worst_slack(text):
     return found["max"], found["min"]
 
 
+def parse_constraint_warnings(text):
+    """Lines that check_setup printed between its two markers: unclocked
+    pins, unconstrained endpoints, loops and clock faults."""
+    lines = text.splitlines()
+    if lines.count("check_setup begin") != 1 or lines.count("check_setup end") != 1:
+        raise FlowError("the report holds no single check_setup section")
+    begin, end = lines.index("check_setup begin"), lines.index("check_setup end")
+    if end < begin:
+        raise FlowError("the check_setup section ends before it begins")
+    return [line.strip() for line in lines[begin + 1:end] if line.strip()]
+
+
 def parse_route_violations(text):
     """Violations left by the detailed router, from its log. The count is the
     last one that the router printed, and the router must have finished."""
@@ -133,7 +145,11 @@ def run_flow(work):
                    RIBIT_RESULTS=str(paths["results"]))
         run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
              str(DESIGN_DIR / "corner_timing.tcl")], report, env)
-        slacks[corner] = parse_worst_slack(report.read_text())
+        text = report.read_text()
+        warnings = parse_constraint_warnings(text)
+        if warnings:
+            raise FlowError(f"constraint holes at {corner}: {' '.join(warnings)}")
+        slacks[corner] = parse_worst_slack(text)
 
     route_log = paths["logs"] / "5_2_route.log"
     if not route_log.exists():

@@ -5,14 +5,23 @@
 import pytest
 
 from ribit import flow_bench
-from ribit.flow_bench import FlowError, parse_route_violations, parse_worst_slack, worst_over_corners
+from ribit.flow_bench import (FlowError, parse_constraint_warnings, parse_route_violations,
+                              parse_worst_slack, worst_over_corners)
 
 CORNER_REPORT = """\
 corner slow
 worst slack max 4.4016
 worst slack min 0.2885
-Warning: There is 1 input port missing set_input_delay.
-  rst_n
+check_setup begin
+check_setup end
+Startpoint: counter_a.stage[0].bit_q$_DFF_PN0_
+"""
+
+HOLES = """\
+check_setup begin
+Warning: There is 1 unclocked register/latch pin.
+  counter_a.stage[14].bit_q$_DFF_PN0_/CLK
+check_setup end
 """
 
 ROUTE_LOG = """\
@@ -60,6 +69,28 @@ def test_garbled_report_fails(old, new):
 def test_empty_report_fails():
     with pytest.raises(FlowError):
         parse_worst_slack("")
+
+
+def test_clean_constraints_have_no_warnings():
+    assert parse_constraint_warnings(CORNER_REPORT) == []
+
+
+def test_unclocked_pin_is_reported():
+    assert parse_constraint_warnings(HOLES) == [
+        "Warning: There is 1 unclocked register/latch pin.",
+        "counter_a.stage[14].bit_q$_DFF_PN0_/CLK",
+    ]
+
+
+@pytest.mark.parametrize("text", [
+    CORNER_REPORT.replace("check_setup end\n", ""),
+    CORNER_REPORT.replace("check_setup begin\n", ""),
+    "check_setup end\ncheck_setup begin\n",
+    CORNER_REPORT + "check_setup begin\ncheck_setup end\n",
+])
+def test_garbled_check_section_fails(text):
+    with pytest.raises(FlowError):
+        parse_constraint_warnings(text)
 
 
 @pytest.mark.parametrize("slow, fast", [
