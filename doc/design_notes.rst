@@ -8,7 +8,8 @@ Ribit design notes
 
 Each note below records a design failure that was met, its cause and the
 fix, for the first cut (Sections 1 to 4) and the second (Sections 3.6 on,
-5 and 6). Figures name the run that produced them.
+5 and 6), and the logic's place and route (Section 7). Figures name the run
+that produced them.
 
 1. Sensing current
 ==================
@@ -925,7 +926,9 @@ the power bench uses it.
 A regular expression took the kit's "module name :" comment for a module,
 so comments are stripped first. Yosys net names such as ``_044_`` became a
 bare number, which ngspice could read as a node number (ground where it
-reduced to 0), so an ``n`` is put in front.
+reduced to 0), so an ``n`` is put in front. The Verilog parser has since
+been replaced by a writer from Yosys's JSON netlist (Section 4.14), which
+keeps the ``n`` in front of every numbered net.
 
 4.9 Power bench stops inside the transistor-level logic
 -------------------------------------------------------
@@ -1118,6 +1121,21 @@ CI). With the step cap raised from 0.25 ns to 1 ns the run stopped with a
 time step too small at clk_ref at 2.38 us, and with the default reltol in
 addition it stopped at xdrst.net1 at 1.74 us. The bench keeps its options
 (Section 4.11).
+
+4.14 Cell netlist from the JSON netlist
+---------------------------------------
+
+The power bench's cell netlist is now written by ``ribit/cellnet.py`` from
+Yosys's ``write_json`` netlist, with each cell's pins in the order of its
+``.subckt`` line in the kit's SPICE library and VDD and VSS included.
+Constant bits go straight to vdd or vss, as before. Before the parser was
+removed, both writers were run on the same synthesis of ``rtl/``, and the
+two subcircuits had the same port order, the same 195 cells and the same
+connectivity, compared net by net from the named nets (outside CI). Named
+nets keep their names, so the power bench still probes
+``xlogic.counter_a_stage_0__bit_q``. The new netlist was also loaded in a
+short ngspice run with the kit's cells at tt, where code, valid and the
+first counter stage stayed low in reset (outside CI).
 
 5. Sensing current, second cut
 ==============================
@@ -1541,3 +1559,200 @@ The same faults were built side by side in the sign-off run of commit
 58990bb without this error. ``make layout`` now gives KLayout a temporary
 folder of its own under build/layout, and in the CI run of commit db158fd
 all three faults were built and caught.
+
+7. Conversion logic through the OpenROAD flow
+=============================================
+
+The conversion logic is placed and routed from ``rtl/`` by the kit's stock
+OpenROAD-flow-scripts on platform ihp-sg13g2, with the design's settings,
+constraints and scripts in ``flow/ribit_ctrl``. ``make flow`` and the
+sign-off's flow bench both run ``python3 -m ribit.flow_bench``. It runs the
+flow into build/flow and then times the routed design again at each Liberty
+corner with only that corner loaded, from the flow's own SPEF and SDC. It
+prints the worst setup and hold slack over the two corners and the
+violations left by the detailed router. It exits non-zero when a step fails,
+when a report can't be read, or when the timing check finds an unclocked
+pin, an unconstrained endpoint, a loop or a faulty generated clock at
+either corner.
+
+7.1 Settings
+------------
+
+The settings that differ from the platform's defaults are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - the RTL is SystemVerilog
+   * - CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty
+     - the flow repairs both corners, not one
+   * - HOLD_SLACK_MARGIN
+     - 0.05 ns
+     - hold repair aims above zero
+   * - ABC_CLOCK_PERIOD_IN_PS
+     - 5565
+     - the platform would take the first period in the SDC, the 20 us of
+       clk_ref
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40%, 0.60
+     - room for the buffers that repair adds
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - the Liberty fanout limit of 8 binds the clock tree too
+   * - CTS_ARGS
+     - the platform's arguments with ``-clk_nets {cco_clk clk_ref}``
+     - Section 7.4
+   * - MAKE_TRACKS
+     - 0.48 um across and 0.42 um up on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3 on Metal2 to Metal5
+     - global routing keeps 30% of each layer's capacity in reserve
+   * - FILL_CELLS
+     - sg13g2_fill_1 and sg13g2_fill_2
+     - no decap cells
+
+7.2 Clocks and exceptions
+-------------------------
+
+The clocks of the flow's SDC are listed in the following table. Every clock
+is propagated once the tree is built, and every delay is derated by 0.95
+(early) and 1.05 (late).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Defined on
+     - Period
+   * - clk_ref
+     - port clk_ref
+     - 20000 ns (50 kHz)
+   * - cco_clk
+     - port cco_clk
+     - 5.565 ns (179.7 MHz)
+   * - clock_a, clock_b
+     - output of each clock gate, combinational from cco_clk
+     - 5.565 ns
+   * - counter_a_1 to counter_a_14, counter_b_1 to counter_b_14
+     - clock pin of each ripple stage after the first, the previous stage's
+       clock divided by 2 and inverted
+     - 11.13 ns to 91177 ns
+
+The fastest oscillator measured runs at 124.70 MHz, in the top bench at the
+fast corner (ff, 1.26 V, 100 C) at the nominal trim 3'b100 with the core
+extracted, in the sign-off run of commit 92bb70d. The isrc bench of the same
+run gives 1.1527 times the sensing current at trim 3'b111 as at 3'b100 at
+the fast corner and 100 C (8.3965 against 7.2841 uA). Taking the ring's
+frequency in proportion to that current, the highest code runs at 143.7 MHz,
+and cco_clk is constrained at 1.25 times that.
+
+The exceptions are listed in the following table. The input range has an
+input delay of 1000 ns and the outputs code and valid an output delay of
+1000 ns, both on clk_ref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From
+     - To
+     - Exception
+     - Reason
+   * - rst_n
+     - every endpoint
+     - false path
+     - asserted asynchronously, released through a two-flop synchroniser in
+       each domain
+   * - clock_a, clock_b and the ripple clocks
+     - clk_ref
+     - false path
+     - the idle counter is read on the falling clk_ref edge 10 us after its
+       window closed, and its gate is shut for all but the first few ns of
+       that time
+   * - clk_ref
+     - cco_clk and every clock derived from it
+     - false path
+     - phase and running enter through the first flop of a two-flop
+       synchroniser, and a counter's clear and range bits change only while
+       the synchronised phase holds its gate shut, at least two cco_clk
+       periods before it opens
+   * - the ripple clocks
+     - cco_clk
+     - false path
+     - a counter reaches full scale only through a change of its bit 0, so
+       its upper bits are steady whenever the gate's enable can change
+
+7.3 Results
+-----------
+
+The run of ``signoff sim signoff/ribit.toml flow --out build/flow_sim`` at
+commit 598591b gave the figures in the following table. ``make flow`` at
+commit 1b5fbbf, the same flow before the bench checked the constraints'
+coverage, gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Limit
+   * - worst setup slack (ns)
+     - 4.452
+     - 5.110
+     - at least 0
+   * - worst hold slack (ns)
+     - 0.288
+     - 0.122
+     - at least 0
+
+The detailed router left no violation (limit 0). The worst setup path runs
+from bit 0 of counter a through the full-scale compare to its clock gate's
+enable, at slow. The worst hold path is the phase synchroniser's first flop
+into its second, at fast. At slow the clock of stage 14 arrives 6.09 ns
+after the cco_clk edge, against about 5.6 ns in the design review's estimate
+(finding R2). The routed block holds 243 cells (62 flip-flops) with 4701 um2
+of cell area, 47% of a 102.7 x 98.3 um core in a die of 138.2 x 138.2 um.
+The flow took 69 s of wall time and 82 s of CPU time with two threads. The
+flow's own final report, with both corners in one session, gives a worst
+setup slack of 4.43 ns.
+
+7.4 Clock trees on the ripple stages
+------------------------------------
+
+The first routed run (commit fead7d7, same command) built a clock tree on
+every net that carries a generated clock. Each ripple stage's net runs from
+the inverter after the previous stage to the stage's clock pin, and also to
+the previous stage's D pin and to the read multiplexer. The tree builder
+split the clock pin from the other two and put six sg13g2_buf_4 on every
+stage, three of them in the stage's clock path, 168 in all, with 31 dummy
+loads. The cell area grew to 7343 um2 (73% of the core) and detailed
+routing took 409 s of the flow's 477 s. The slack rows were met (4.402 ns
+setup and 0.122 ns hold), but the buffers would draw power at every stage's
+rate. The trees are now built on cco_clk and clk_ref only. The gates'
+outputs and the ripple nets each have one clock pin and need no tree. The
+resizer and the tree builder still log, for each stage's clock pin, that
+they found no timing path to it, because the stage's clock is defined on
+that pin.
+
+7.5 A generated clock on the stage inverter
+-------------------------------------------
+
+The first SDC put each ripple clock on the output of the inverter that
+drives the stage's clock pin. That inverter also drives the previous
+stage's D pin (its toggle) and the read multiplexer, so timing analysis
+started the toggle path at the clock's source pin with the clock's latency,
+and left the real path from the previous stage's clock through its Q and
+the inverter untimed. On the synthesised netlist, with both corners in one
+session (outside the flow), hold then missed at stages 1 to 13 of both
+counters, by up to 2.82 ns (stage 13, fast corner). Each ripple clock is
+now defined on the stage's own clock pin, where its latency is traced from
+the previous stage's clock pin through the flip-flop and the inverter, and
+the inverter's output is data for the toggle and the read.

@@ -39,9 +39,15 @@ pending list in ``signoff/pending``.
      - A running 15-bit ripple counter was captured against a 200 MHz clock.
      - serious
      - Two ripple counters in ping-pong, steered by clock gates from a
-       synchronised phase bit. The idle counter is read.
+       synchronised phase bit. The idle counter is read. The flow puts a
+       generated clock on every ripple stage and constrains cco_clk at 1.25
+       times the fastest oscillator measured.
      - RTL in ``rtl/``. Icarus bench crosses 0x7FF to 0x800 and saturates at
-       4095 and 32767. The flow's timing part is not built yet (pending).
+       4095 and 32767. Flow bench (``signoff sim signoff/ribit.toml flow``
+       at commit 598591b): 4.452 ns of setup and 0.122 ns of hold slack,
+       worst of slow and fast with a 5% derate, and no route violation
+       (rows ``flow_setup_slack``, ``flow_hold_slack`` and
+       ``flow_violations``; design notes, Section 7).
    * - R3
      - Quantization was budgeted at +-0.5 LSB.
      - serious
@@ -177,9 +183,12 @@ pending list in ``signoff/pending``.
    * - C7
      - A 441-line parser reads Yosys's gate-level Verilog.
      - minor
-     - To be replaced by a writer from Yosys's JSON netlist.
-     - Not built yet; the power bench's cell netlist and its unit tests
-       will cover it.
+     - ``ribit/cellnet.py`` writes the cell netlist from Yosys's JSON
+       netlist, with each cell's pin order from the kit's ``.subckt`` line.
+     - ``tests/test_cellnet.py`` (known answer, bus bit order, unknown cell,
+       missing and garbled JSON). At commit 4ed6ac9 the new netlist held the
+       same 195 cells and connectivity as the parser's (design notes,
+       Section 4.14).
    * - C8
      - The rppd trim segments moved the resistor mix with the code.
      - minor
@@ -237,6 +246,11 @@ a core counts its wait too.
      - 1
      - Icarus bench, 925 us of logic time
      - under 1 s
+   * - flow
+     - 1
+     - OpenROAD flow of ribit_ctrl, then timing at slow and fast
+     - not in run X; 69 s of wall and 82 s of CPU time in ``signoff sim``
+       at commit 598591b
    * - ring
      - not run in CI
      - five points of 4 us at a fixed current

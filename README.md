@@ -144,6 +144,12 @@ current over I_S/2 drifted by at most 0.60% over 0 to 100 C (limit 1%) and
 lay within 8.5% of its nominal ratio (limit 15%). Without mismatch the
 ratio was 1.042, 1.026 and 1.059 at tt, slow and fast.
 
+The conversion logic, placed and routed by the kit's OpenROAD flow, meets
+setup by 4.452 ns and hold by 0.122 ns, worst of the slow and fast corners
+with a 5% derate, and routes with no violation (flow bench, `signoff sim` at
+commit 598591b). Every ripple stage is timed as a generated clock, and
+cco_clk is constrained at 179.7 MHz (design notes, Section 7).
+
 ## 4. Open rows
 
 Every row of the specification that is not met, and every part that is not
@@ -159,10 +165,9 @@ prints that file. The open items are the following.
   this bow.
 - The stretch row on supply sensitivity (0.3 C/mV) is missed at every
   corner (run X: 0.348 to 0.396 C/mV). It gates nothing.
-- The behavioural model, the agreement bench, the OpenROAD flow of the
-  logic, the second circuit fault that moves a figure of the model, the
-  noise estimate and the own scripts for the kit's LU.b and wide-metal
-  spacing rules are not built yet.
+- The behavioural model, the agreement bench, the second circuit fault that
+  moves a figure of the model, the noise estimate and the own scripts for
+  the kit's LU.b and wide-metal spacing rules are not built yet.
 - CI misses its time aims. `.ci/run` took 51 minutes on 8 cores (run X), and
   60 in the CI run of commit db158fd with the same circuits and benches,
   against the specification's aim of 30 and the plan's estimate of 40, and
@@ -175,9 +180,10 @@ prints that file. The open items are the following.
 ## 5. Use
 
 The project needs ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, Yosys
-with read_slang, KLayout with the kit's PCells, the IHP SG13G2 kit under
-`PDK_ROOT`, Python 3 (numpy, matplotlib, pytest) and the sign-off tool
-`signoff`. `signoff run` judges every row against the locked limits in
+with read_slang, KLayout with the kit's PCells, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow), the IHP
+SG13G2 kit under `PDK_ROOT`, Python 3 (numpy, matplotlib, pytest) and the
+sign-off tool `signoff`. `signoff run` judges every row against the locked limits in
 `signoff/ribit.limits.toml` and `signoff/ribit_core.limits.toml`. Only a
 last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failure is on the pending list, and is not a sign-off.
@@ -193,8 +199,10 @@ the following table.
 Other targets are `make layout` (the core's GDS in build/layout), `make
 tables` (gm/ID, inverter-delay and resistor tables in build/tables, and the
 resistor choice in doc/), `make sizing` (prints the sizes used in the
-netlists), `make rtl` (the Icarus image for d_cosim) and `make netlist` (the
-logic as kit cells for the power bench). `.ci/run` installs what these use
+netlists), `make rtl` (the Icarus image for d_cosim), `make netlist` (the
+logic as kit cells for the power bench) and `make flow` (the logic placed
+and routed by the kit's OpenROAD flow in build/flow, with its slack at the
+slow and fast corners, in about 70 s). `.ci/run` installs what these use
 and calls `make test`.
 
 ## 6. Documents
