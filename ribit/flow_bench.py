@@ -19,7 +19,7 @@ WORK = ROOT / "build" / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "ribit_ctrl"
 CORES = 2
-TIMEOUT_S = 3600
+TIMEOUT_S = 900
 
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",

@@ -14,7 +14,6 @@ export VERILOG_FILES      = $(RIBIT_ROOT)/rtl/ribit_ctrl.sv \
                             $(RIBIT_ROOT)/rtl/ribit_ripple_counter.sv \
                             $(RIBIT_ROOT)/rtl/ribit_clock_gate.sv
 export SDC_FILE           = $(RIBIT_FLOW)/constraint.sdc
-export RIBIT_SDC          = $(SDC_FILE)
 
 # Synthesis would otherwise take the 20 us reference period for its target.
 export ABC_CLOCK_PERIOD_IN_PS = 5565
