@@ -1693,7 +1693,7 @@ input delay of 1000 ns and the outputs code and valid an output delay of
 -----------
 
 The run of ``signoff sim signoff/ribit.toml flow --out build/flow_sim`` at
-commit 598591b gave the figures in the following table. ``make flow`` at
+commit ecdf935 gave the figures in the following table. ``make flow`` at
 commit 1b5fbbf, the same flow before the bench checked the constraints'
 coverage, gave the same figures.
 
@@ -1720,7 +1720,7 @@ into its second, at fast. At slow the clock of stage 14 arrives 6.09 ns
 after the cco_clk edge, against about 5.6 ns in the design review's estimate
 (finding R2). The routed block holds 243 cells (62 flip-flops) with 4701 um2
 of cell area, 47% of a 102.7 x 98.3 um core in a die of 138.2 x 138.2 um.
-The flow took 69 s of wall time and 82 s of CPU time with two threads. The
+The flow took 80 s of wall time and 95 s of CPU time with two threads. The
 flow's own final report, with both corners in one session, gives a worst
 setup slack of 4.43 ns.
 

@@ -44,7 +44,7 @@ pending list in ``signoff/pending``.
        times the fastest oscillator measured.
      - RTL in ``rtl/``. Icarus bench crosses 0x7FF to 0x800 and saturates at
        4095 and 32767. Flow bench (``signoff sim signoff/ribit.toml flow``
-       at commit 598591b): 4.452 ns of setup and 0.122 ns of hold slack,
+       at commit ecdf935): 4.452 ns of setup and 0.122 ns of hold slack,
        worst of slow and fast with a 5% derate, and no route violation
        (rows ``flow_setup_slack``, ``flow_hold_slack`` and
        ``flow_violations``; design notes, Section 7).
@@ -249,8 +249,8 @@ a core counts its wait too.
    * - flow
      - 1
      - OpenROAD flow of ribit_ctrl, then timing at slow and fast
-     - not in run X; 69 s of wall and 82 s of CPU time in ``signoff sim``
-       at commit 598591b
+     - not in run X; 80 s of wall and 95 s of CPU time in ``signoff sim``
+       at commit ecdf935
    * - ring
      - not run in CI
      - five points of 4 us at a fixed current

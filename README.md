@@ -147,7 +147,7 @@ ratio was 1.042, 1.026 and 1.059 at tt, slow and fast.
 The conversion logic, placed and routed by the kit's OpenROAD flow, meets
 setup by 4.452 ns and hold by 0.122 ns, worst of the slow and fast corners
 with a 5% derate, and routes with no violation (flow bench, `signoff sim` at
-commit 598591b). Every ripple stage is timed as a generated clock, and
+commit ecdf935). Every ripple stage is timed as a generated clock, and
 cco_clk is constrained at 179.7 MHz (design notes, Section 7).
 
 ## 4. Open rows
