@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR ?= /tmp
 
-.PHONY: all deps tables sizing rtl netlist build layout sim test pytest signoff clean
+.PHONY: all deps tables sizing rtl netlist build layout flow sim test pytest signoff clean
 
 all: build
 
@@ -50,12 +50,12 @@ $(BUILD)/rtl/ribit_ctrl.vvp: $(RTL)
 netlist: $(BUILD)/syn/ribit_ctrl_cells.sp
 
 # Yosys scripts expand no environment variables, so the Liberty is linked.
-$(BUILD)/syn/ribit_ctrl.v: $(RTL) syn/ribit_ctrl.ys
+$(BUILD)/syn/ribit_ctrl.json: $(RTL) syn/ribit_ctrl.ys
 	mkdir -p $(dir $@)
 	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(BUILD)/syn/stdcell_typ.lib
 	yosys -q -l $(BUILD)/syn/yosys.log -s syn/ribit_ctrl.ys
 
-$(BUILD)/syn/ribit_ctrl_cells.sp: $(BUILD)/syn/ribit_ctrl.v ribit/cellnet.py
+$(BUILD)/syn/ribit_ctrl_cells.sp: $(BUILD)/syn/ribit_ctrl.json ribit/cellnet.py
 	$(PYTHON) -m ribit.cellnet $< $@
 
 build: deps rtl netlist
@@ -73,6 +73,15 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	mkdir -p $(BUILD)/layout/tmp
 	TMPDIR=$(abspath $(BUILD)/layout/tmp) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/ribit_core.py
+
+# ----------------------------------------------------------------------------
+# Logic through the kit's OpenROAD flow, into build/flow
+# ----------------------------------------------------------------------------
+
+FLOW_HOME ?= /opt/orfs/flow
+
+flow:
+	FLOW_HOME=$(FLOW_HOME) $(PYTHON) -m ribit.flow_bench
 
 # ----------------------------------------------------------------------------
 # Whole sensor at one corner
