@@ -1890,7 +1890,39 @@ transistors (core extracted, buffer, logic in Icarus through d_cosim) for
 one coarse conversion on the top bench's timeline, and compares the code
 with the model's mean count at the corner's temperature.
 
-AGREEMENT_TABLE
+The runs of ``signoff sim signoff/ribit.toml agreement --corner C`` at
+commit 5c9383d (fast at 4a851f8, whose benches and circuits are the same)
+gave the codes in the following table. The code equalled the ring edges
+counted in its window at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code (transistors)
+     - Model's mean count
+     - Difference
+     - CPU time
+   * - tt, 27 C
+     - 1372
+     - 1374.5
+     - 0.18%
+     - 559 s
+   * - slow, 0 C
+     - 859
+     - 860.3
+     - 0.15%
+     - 421 s
+   * - fast, 100 C
+     - 2494
+     - 2502.3
+     - 0.33%
+     - 842 s
+
+The model reads high at every corner. Its transient points differ from the
+whole circuit in the step (0.15 to 0.25 ns against 0.25 ns) and in the
+logic's input bridge, which they leave out. Which of the two gives the
+difference was not run apart.
 
 9.4 Fault on the ring's source
 ------------------------------

@@ -70,7 +70,8 @@ pending list in ``signoff/pending``.
      - serious
      - Faults aim at short benches only.
      - The planted faults aim at the isrc bench (rows ``linearity`` and
-       ``trim_step``), the logic bench and the core's LVS. The fault phases
+       ``trim_step``), the model bench (row ``coarse_resolution``), the
+       logic bench and the core's LVS. The fault phases
        took 27 s in run X, and 24 s and 3 s (the core's) in the CI run of
        commit db158fd (Section 2).
    * - R6
@@ -261,6 +262,17 @@ a core counts its wait too.
      - OpenROAD flow of ribit_ctrl, then timing at slow and fast
      - not in run X; 80 s of wall and 95 s of CPU time in ``signoff sim``
        at commit ecdf935
+   * - model
+     - 3 and 18 mismatch samples
+     - DC sweep, three points of 1.5 us, noise estimate
+     - not in run X; 16.7 min of CPU for all 21 runs in runs M of the
+       README (322, 263 and 419 s at tt, slow and fast, by
+       ``/usr/bin/time`` on each ``signoff sim``)
+   * - agreement
+     - 3
+     - model's block runs, then 39 us of the whole circuit
+     - not in run X; 559, 421 and 842 s of CPU at tt, slow and fast,
+       30.4 min in all, in runs A of the README (``/usr/bin/time``)
    * - ring
      - not run in CI
      - five points of 4 us at a fixed current

@@ -22,8 +22,10 @@ and every bench that instantiates the core simulates its extracted netlist.
 
 The reading still bends after the trim by 3.3 to 3.9 C (run X), because the
 ring's frequency goes as its current over its rail voltage and that rail
-falls almost linearly with temperature. Section 4 lists this and every other
-open row.
+falls almost linearly with temperature. With quantization and the count
+noise estimate, the behavioural model's coarse error is 4.9 to 5.3 C against
+the specification's 2.0 C (runs M). Section 4 lists this and every other
+open row. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -92,6 +94,15 @@ The figures below come from two runs of the same design.
   --schematic --corner tt,slow,fast --samples 0` and `signoff sim
   signoff/ribit.toml power --schematic --corner tt`, outside CI, on commit
   9f43fda, whose circuits, benches and layout script are those of 58990bb.
+- Runs M, model: `signoff sim signoff/ribit.toml model --corner C` for each
+  corner, with six mismatch seeds each, at commit 25a5c64 (tt at 4a851f8,
+  whose benches and circuits are the same), core extracted.
+- Runs A, agreement: `signoff sim signoff/ribit.toml agreement --corner C`,
+  core extracted, at commit 5c9383d (fast at 4a851f8, whose benches and
+  circuits are the same).
+
+The circuits and the layout script are the same in all four. The CI run of
+commit 92bb70d gave the same figures as run X for every row.
 
 Each cell gives the extracted figure first and the schematic figure after
 the slash. The corners are those of the locked limits: tt (1.2 V), slow (ss
@@ -144,6 +155,39 @@ current over I_S/2 drifted by at most 0.60% over 0 to 100 C (limit 1%) and
 lay within 8.5% of its nominal ratio (limit 15%). Without mismatch the
 ratio was 1.042, 1.026 and 1.059 at tt, slow and fast.
 
+The behavioural model (`python -m ribit.model`) computes each window's
+count from I_S(T), a DC sweep of the extracted core, and the ring's charge
+per period at 0, 50 and 100 C, from three transients. Every error below is
+the worst over both possible counts of the reading and of each trim point's
+fine count, with the count noise estimate from .noise added at three
+standard deviations (design notes, Sections 7 and 9). Its figures from runs
+M are given in the following table.
+
+| Figure | tt | slow | fast | Limit |
+|--------|----|------|------|-------|
+| Coarse error after the trim at 20 and 80 C (C) | 4.99 | 4.95 | 5.24 | at most 2.0, open |
+| of it, the bow of f(T) with quantization (C) | 3.70 | 3.55 | 4.07 | |
+| Coarse error, six mismatch seeds (C) | 4.94 to 5.20 | 4.78 to 5.22 | 5.05 to 5.34 | at most 2.0, open |
+| Coarse resolution, worst over 0 to 100 C (C/LSB) | 0.334 | 0.473 | 0.239 | at most 0.6 |
+| Fine resolution (C/LSB) | 0.0417 | 0.0592 | 0.0299 | at most 0.1 |
+| Fine error (C) | 4.89 | 4.78 | 5.07 | stretch 1.0 |
+| Count noise, one sigma, coarse / fine (LSB, estimate) | 1.00 / 7.06 | 0.76 / 5.35 | 1.29 / 9.09 | |
+
+The model's coarse code agrees with the whole circuit on transistors (core
+extracted, logic in Icarus) within 0.15 to 0.33% at the corner's temperature
+(runs A), as the following table shows.
+
+| Corner | Transistors | Model | Difference |
+|--------|-------------|-------|------------|
+| tt, 27 C    | 1372 | 1374.5 | 0.18% |
+| slow, 0 C   | 859  | 860.3  | 0.15% |
+| fast, 100 C | 2494 | 2502.3 | 0.33% |
+
+The drawn core's N+ areas lie at most 2.06 um from a substrate tie (LU.b,
+limit 20 um), and no wide line breaks the wide-metal spacing rules, by the
+project's own script (`signoff sim signoff/ribit_core.toml rules` at commit
+399fe81; design notes, Section 8).
+
 The conversion logic, placed and routed by the kit's OpenROAD flow, meets
 setup by 4.452 ns and hold by 0.122 ns, worst of the slow and fast corners
 with a 5% derate, and routes with no violation (flow bench, `signoff sim` at
@@ -159,15 +203,18 @@ prints that file. The open items are the following.
 - The reading errs by 3.3 to 3.9 C at 0, 50 and 100 C (run X) after the
   two-point trim (own row trim_error, limit 0.9 C, the error budget's
   allowance for curvature). The ring's rail falls almost linearly with
-  temperature and f goes as one over it, so f(T) is convex. Rings whose f follows the current
-  more closely missed the supply row or bent more (design notes, Sections
-  3.11 and 3.15 to 3.23). The behavioural model's coarse error will carry
-  this bow.
-- The stretch row on supply sensitivity (0.3 C/mV) is missed at every
-  corner (run X: 0.348 to 0.396 C/mV). It gates nothing.
-- The behavioural model, the agreement bench, the second circuit fault that
-  moves a figure of the model, the noise estimate and the own scripts for
-  the kit's LU.b and wide-metal spacing rules are not built yet.
+  temperature and f goes as one over it, so f(T) is convex. Rings whose f
+  follows the current more closely missed the supply row or bent more
+  (design notes, Sections 3.11 and 3.15 to 3.23).
+- The model's coarse error is 4.95 to 5.24 C, and 4.78 to 5.34 C over the
+  mismatch seeds (runs M), against 2.0 C (rows coarse_error and
+  coarse_error_mismatch). The same bow gives 3.55 to 4.07 C of it. The count
+  noise estimate adds 1.2 to 1.4 C at three sigma, nearly all flicker noise
+  of M1 and the ring's source units, against the plan's allowance of 0.05 C
+  (design notes, Section 7.3).
+- The stretch rows on supply sensitivity (0.3 C/mV, run X: 0.348 to
+  0.396 C/mV) and on the fine error (1.0 C, runs M: 4.78 to 5.07 C) are
+  missed at every corner. They gate nothing.
 - CI misses its time aims. `.ci/run` took 51 minutes on 8 cores (run X), and
   60 in the CI run of commit db158fd with the same circuits and benches,
   against the specification's aim of 30 and the plan's estimate of 40, and
@@ -196,6 +243,16 @@ the following table.
 | `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | about 35 minutes at tt and 50 at fast, with three cores free (run X: 29 to 33 minutes for each tt run, 42 and 49 for the fast runs) |
 | `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 51 minutes on 8 cores (run X) and 60 in the CI run of commit db158fd, about 290 CPU minutes (run X) |
 
+`python -m ribit.model --range fine --trim 20,80` prints the code, the
+error with its noise share, and the resolution at every degree from 0 to
+100 C, and the worst of each, for the range and trim points given. It takes
+its parameters from the last sign-off run's model bench at the corner
+(`--corner`, default tt), else from its own last run in build/model, else it
+first simulates the schematic blocks at that corner (25 s of CPU at tt), and
+its first line names the run. `--params FILE` names a parameter file. A
+trim pair outside 0 to 100 C or not rising, an unknown range or corner, and
+a missing or garbled parameter file are refused with exit code 2.
+
 Other targets are `make layout` (the core's GDS in build/layout), `make
 tables` (gm/ID, inverter-delay and resistor tables in build/tables, and the
 resistor choice in doc/), `make sizing` (prints the sizes used in the
@@ -215,3 +272,7 @@ and calls `make test`.
   generated by `python3 -m ribit.tables`.
 - doc/ribit_core_layout.png: the drawn core, generated by
   layout/ribit_core_png.py.
+- doc/datasheet.rst: the datasheet. Its table of electrical
+  characteristics and its curves (doc/datasheet_*.png) are written by
+  `python3 -m ribit.datasheet plot` from doc/datasheet_values.json, which
+  `python3 -m ribit.datasheet collect` gathers from the runs' folders.
