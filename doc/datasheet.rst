@@ -18,11 +18,11 @@ two-point trim at 20 and 80 C maps the count to temperature.
 
 - Coarse conversion at 50 kS/s (one 20 us window), fine conversion at
   6.25 kS/s (eight windows), back to back with no dead time.
-- Coarse resolution 0.33 to 0.47 C/LSB and fine resolution 0.04 to
-  0.06 C/LSB over 0 to 100 C at every corner.
-- Sensing current straight within 0.5 C over 0 to 100 C at every corner and
-  trim code, from a resistor string of rhigh and rsil.
-- One supply of 1.14 to 1.26 V, 33 uW at 1.2 V and 27 C.
+- Coarse resolution 0.24 to 0.47 C/LSB and fine resolution 0.030 to
+  0.059 C/LSB, worst over 0 to 100 C at each corner (model).
+- Sensing current straight within 0.49 C over 0 to 100 C at every corner
+  and trim code, from a resistor string of rhigh and rsil (extracted).
+- One supply of 1.14 to 1.26 V, 33.4 uW at 1.2 V and 27 C (extracted).
 - 3-bit static resistor trim of the sensing current.
 - Core of 198 × 144 um drawn with the kit's PCells, clean in the kit's DRC
   and matched in LVS.
