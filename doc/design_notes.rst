@@ -1794,7 +1794,10 @@ the two-point line carries to the reading with weights 1 − x and x
 The model bench (``python3 -m ribit.model_bench``, a command bench of
 signoff/ribit.toml) runs the sweep, the transients and the noise estimate
 through the header and netlist that signoff gives it, so the parameters
-come from the same corner and mismatch seed as the run. It writes them to
+come from the same corner and mismatch seed as the run. The sweep and the
+transients simulate the extracted core. The noise estimate takes the
+schematic blocks of the same netlist, because the extracted core is one
+flat cell from which the ring cannot be left out. It writes them to
 model_params.json in its run folder, where ``python -m ribit.model`` finds
 the last sign-off run's.
 

@@ -116,6 +116,7 @@ def simulate(workdir, header, netlist, source, with_noise=True):
         counts = noise.count_figures(estimate, f=points[POINT_TEMPS[1]]["f"])
         sigmas = {name: counts[name]["total"] for name in model.WINDOW_PERIODS}
         summary = {
+            "netlist": "schematic blocks ribit_isrc, ribit_bias, ribit_cco and ribit_buf",
             "current_a": estimate["current"],
             "edge_jitter_s": estimate["edge_jitter"],
             "coarse_current_sigma_lsb": counts["coarse"]["current"],
