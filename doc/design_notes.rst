@@ -1955,7 +1955,7 @@ pin, an unconstrained endpoint, a loop or a faulty generated clock at
 either corner.
 
 10.1 Settings
-------------
+-------------
 
 The settings that differ from the platform's defaults are listed in the
 following table.
@@ -1999,7 +1999,7 @@ following table.
      - no decap cells
 
 10.2 Clocks and exceptions
--------------------------
+--------------------------
 
 The clocks of the flow's SDC are listed in the following table. Every clock
 is propagated once the tree is built, and every delay is derated by 0.95
@@ -2069,7 +2069,7 @@ input delay of 1000 ns and the outputs code and valid an output delay of
        its upper bits are steady whenever the gate's enable can change
 
 10.3 Results
------------
+------------
 
 The run of ``signoff sim signoff/ribit.toml flow --out build/flow_sim`` at
 commit ecdf935 gave the figures in the following table. ``make flow`` at
@@ -2104,7 +2104,7 @@ flow's own final report, with both corners in one session, gives a worst
 setup slack of 4.43 ns.
 
 10.4 Clock trees on the ripple stages
-------------------------------------
+-------------------------------------
 
 The first routed run (commit fead7d7, same command) built a clock tree on
 every net that carries a generated clock. Each ripple stage's net runs from
@@ -2122,7 +2122,7 @@ they found no timing path to it, because the stage's clock is defined on
 that pin.
 
 10.5 A generated clock on the stage inverter
--------------------------------------------
+--------------------------------------------
 
 The first SDC put each ripple clock on the output of the inverter that
 drives the stage's clock pin. That inverter also drives the previous
