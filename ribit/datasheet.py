@@ -149,7 +149,12 @@ def electrical_rows(data):
         if [corner for corner in CORNERS if values.get(corner) is not None] == ["tt"]:
             low = high = None
         cells = [f"{value * scale:.{digits}f}" if value is not None else "" for value in (low, typical, high)]
-        rows.append([label] + cells + [unit])
+        model_rows = ("coarse_resolution", "fine_resolution", "coarse_error", "coarse_error_mismatch",
+                      "fine_error")
+        kind = "model" if source[-1] in model_rows or source[1] in model_rows else "extracted"
+        if source[1] == "model_agreement":
+            kind = "model and extracted"
+        rows.append([label] + cells + [unit, kind])
     return rows
 
 
@@ -166,7 +171,8 @@ def write_tables(data, path=DATASHEET):
     text = pathlib.Path(path).read_text()
     if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
         raise DatasheetError(f"{path} lacks one pair of generated-part markers")
-    table = rst_table(["Parameter", "Min", "Typ", "Max", "Unit"], electrical_rows(data), [52, 10, 10, 10, 8])
+    table = rst_table(["Parameter", "Min", "Typ", "Max", "Unit", "Source"], electrical_rows(data),
+                      [46, 9, 9, 9, 8, 19])
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     pathlib.Path(path).write_text(head + BEGIN + "\n\n" + table + "\n" + END + tail)
