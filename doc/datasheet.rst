@@ -288,9 +288,10 @@ ring's source units gives almost all of it.
 6. Typical characteristics
 ==========================
 
-The worst error after the trim against temperature is shown below for each
-corner (model, with quantization over both counts of the reading and of the
-trim codes, and the noise estimate at three standard deviations).
+The band of the reading's error after the trim against temperature is
+shown below for each corner (model). Its edges are the lowest and highest
+errors over both counts of the reading and of the trim codes, each widened
+by the noise estimate at three standard deviations.
 
 .. image:: datasheet_error.png
 
