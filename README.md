@@ -85,7 +85,7 @@ at 4095 in coarse mode and at 32767 in fine mode.
 
 ## 3. Results
 
-The figures below come from two runs of the same design.
+The figures below come from the following runs of the same design.
 
 - Run X, extracted: the `signoff run` of `.ci/run` on a clean clone of
   commit 58990bb with an empty HOME, on 2026-12-24. Every bench that holds
