@@ -1782,7 +1782,9 @@ The model (``ribit/model.py``) computes the count of each window from
 f(T) = I_S(T)/Q(T). I_S(T) is a DC sweep of the extracted core at nominal
 trim from 0 to 100 C in 1 C steps. Q(T) is the charge that I_S delivers in
 one ring period, I_S/f, at 0, 50 and 100 C from three transients of the
-extracted core and the buffer, and is taken as the quadratic through them.
+extracted core and the buffer, and is taken as the quadratic through them. The supply enters through the
+corner, because the sweep and the points run at the corner's supply, where
+the trim is made too.
 A window of W holds f·W edges on average, and an asynchronous count is
 floor(f·W + phase), so the model takes both neighbouring counts. The error
 at each temperature is the worst over both counts of the reading and of
