@@ -1936,10 +1936,10 @@ The planted fault ``cco_source_length`` draws the ring's four source units
 at 1 um, the length of an earlier ring's starving devices, instead of M1's
 0.5 um. With the layout redrawn, the model bench at tt (``signoff sim
 signoff/ribit.toml model --corner tt --samples 0`` on a patched copy of
-commit 4d6c69f with the noise estimate of commit b69075a) read f of 45.2 to
-54.3 MHz and a coarse resolution of
-0.836 C/LSB, so the row coarse_resolution fails. At slow the same copy's
-0 C point did not settle within 0.5 us, and the bench failed its own check.
+commit 7f23f31) read f of 45.2 to 54.3 MHz and a coarse resolution of
+0.836 C/LSB, so the row coarse_resolution fails. At slow a patched copy of
+commit 4d6c69f failed the bench's own check, because its 0 C point did not
+settle within 0.5 us.
 
 10. Conversion logic through the OpenROAD flow
 ==============================================
