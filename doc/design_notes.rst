@@ -1937,9 +1937,9 @@ at 1 um, the length of an earlier ring's starving devices, instead of M1's
 0.5 um. With the layout redrawn, the model bench at tt (``signoff sim
 signoff/ribit.toml model --corner tt --samples 0`` on a patched copy of
 commit 7f23f31) read f of 45.2 to 54.3 MHz and a coarse resolution of
-0.836 C/LSB, so the row coarse_resolution fails. At slow a patched copy of
-commit 4d6c69f failed the bench's own check, because its 0 C point did not
-settle within 0.5 us.
+0.836 C/LSB, so the row coarse_resolution fails. The same copy gave
+0.605 C/LSB at fast, and at slow its 0 C point did not settle within
+0.5 us, so the bench failed its own check there.
 
 10. Conversion logic through the OpenROAD flow
 ==============================================
