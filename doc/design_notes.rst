@@ -1806,9 +1806,14 @@ the last sign-off run's.
 9.1 Transient points
 --------------------
 
-Each point ramps the supply in 0.2 us, checks that f stays within 0.05% of
-its settled value over every window of eight periods before 0.5 us, and
-measures f from 0.5 to 1.5 us, whose halves must agree within 0.01%. The
+Each point ramps the supply in 0.2 us and runs to 1.7 us. It finds when f
+stays within 0.05% of its settled value over every window of eight
+periods, and measures f over 1 us from 0.5 us, or from the next 0.1 us step
+after a later settling. The halves of the measurement must agree within
+0.01%. The points first ran to 1.5 us and measured from 0.5 us at the
+latest, and the fault of Section 9.4 then failed the bench's own settling
+check at slow in the CI run of commit b9636cc, which sign-off does not take
+as a catch, so the points now run 0.2 us longer. The
 step was the first cost. At 0.1 ns, three points took 73 s of CPU at tt on
 the extracted core, and each time point costs the same (15,224 points in
 22 s for one point, 0.85 ms of it in the kit's device models). A 0.2 ns
@@ -1818,9 +1823,10 @@ fast it left about 50 steps a period and the numerical jitter, 0.07% from
 window to window at 0 C, failed the settling check at every seed. The
 bench now steps 0.2 ns at tt, 0.25 ns at slow and 0.15 ns at fast, which
 reads f within 0.03% of a 0.1 ns step there. The noise estimate's ring
-transient runs at 0.1 ns over 0.3 to 0.6 us in the bench, and gave the
-same count noise within 0.1% at slow and fast as the 0.05 ns, 0.8 us runs
-of Section 7.
+transient runs at 0.1 ns in the bench, which gave the same count noise
+within 0.1% at fast as the 0.05 ns run of Section 7. A shorter ring
+transient, measured over 0.3 to 0.6 us, held too few edges of the fault's
+slower ring at slow, so it measures over 0.4 to 0.8 us as in Section 7.
 
 9.2 Results
 -----------
@@ -1830,7 +1836,11 @@ C`` for each corner, with its six mismatch seeds, at commit 25a5c64 (tt at
 4a851f8, whose benches and circuits are the same). The bench's 21 runs took
 16.7 minutes of CPU in all (322, 263 and 419 s at tt, slow and fast, user
 and system time of each ``signoff sim`` command with its children, by
-``/usr/bin/time``).
+``/usr/bin/time``). The points were lengthened from 1.5 to 1.7 us after
+these runs (Section 9.1), and the model bench at tt then gave the same
+figures to every printed digit (``signoff sim signoff/ribit.toml model
+--corner tt --samples 0``, outside CI). Its CPU time with the longer points
+was not measured apart.
 
 .. list-table::
    :header-rows: 1
@@ -1939,7 +1949,9 @@ signoff/ribit.toml model --corner tt --samples 0`` on a patched copy of
 commit 7f23f31) read f of 45.2 to 54.3 MHz and a coarse resolution of
 0.836 C/LSB, so the row coarse_resolution fails. The same copy gave
 0.605 C/LSB at fast, and at slow its 0 C point did not settle within
-0.5 us, so the bench failed its own check there.
+0.5 us, so the bench failed its own check there. With the points run to
+1.7 us, the slow point settles in time and the coarse resolution reads
+1.155 C/LSB there (the same patched copy with the final bench).
 
 10. Conversion logic through the OpenROAD flow
 ==============================================

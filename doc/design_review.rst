@@ -267,7 +267,8 @@ a core counts its wait too.
      - DC sweep, three points of 1.5 us, noise estimate
      - not in run X; 16.7 min of CPU for all 21 runs in runs M of the
        README (322, 263 and 419 s at tt, slow and fast, by
-       ``/usr/bin/time`` on each ``signoff sim``)
+       ``/usr/bin/time`` on each ``signoff sim``), with points of 1.5 us,
+       since lengthened to 1.7 us (design notes, Section 9.1)
    * - agreement
      - 3
      - model's block runs, then 39 us of the whole circuit

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import math
 import os
 import pathlib
 import sys
@@ -20,6 +21,7 @@ POINT_STEP = {"tt": "0.2n", "slow": "0.25n", "fast": "0.15n"}
 RAMP_END = 0.2e-6
 MEASURE_START = 0.5e-6
 MEASURE_SPAN = 1.0e-6
+MEASURE_GRID = 0.1e-6
 CURRENT = "i(vsense)"
 CURRENT_AGREEMENT_PCT = 0.5
 
@@ -69,21 +71,24 @@ def read_sense(path):
 
 
 def read_point(path):
-    """Frequency and mean I_S of one transient point, after its settling."""
+    """Frequency and mean I_S of one transient point, after its settling.
+
+    The measurement starts at MEASURE_START, or at the next MEASURE_GRID step
+    after a later settling, and must fit before the run ends.
+    """
     try:
         clock, stop = edges.clock_edges(path)
-        if stop < MEASURE_START + MEASURE_SPAN - 1e-12:
-            raise BenchError(f"{path.name} ends at {stop * 1e6:.3f} us")
         settle, _ = edges.settle_time(clock, RAMP_END, span=MEASURE_SPAN)
-        point = edges.frequency(clock, MEASURE_START, MEASURE_SPAN)
+        start = max(MEASURE_START, math.ceil((RAMP_END + settle) / MEASURE_GRID - 1e-9) * MEASURE_GRID)
+        if start + MEASURE_SPAN > stop + 1e-12:
+            raise BenchError(f"{path.name} settles {settle * 1e6:.3f} us after the ramp and ends at "
+                             f"{stop * 1e6:.3f} us, too soon for a {MEASURE_SPAN * 1e6:g} us measurement")
+        point = edges.frequency(clock, start, MEASURE_SPAN)
         plot = rawfile.read(path)
         current = -edges.mean_over(np.real(plot["time"]), np.real(plot[CURRENT]),
-                                   MEASURE_START, MEASURE_START + MEASURE_SPAN)
+                                   start, start + MEASURE_SPAN)
     except (edges.MeasurementError, rawfile.RawFileError, KeyError) as exc:
         raise BenchError(f"{path.name}: {exc}") from exc
-    if RAMP_END + settle > MEASURE_START:
-        raise BenchError(f"{path.name} settles {settle * 1e6:.3f} us after the ramp, "
-                         "after the measurement starts")
     if point["halves_pct"] > edges.HALVES_LIMIT_PCT:
         raise BenchError(f"{path.name}: halves differ by {point['halves_pct']:.5f} %")
     return {"f": point["f"], "halves_pct": point["halves_pct"], "settle": settle, "current": current}

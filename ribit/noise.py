@@ -42,8 +42,8 @@ NODE_WIRE = 3.5e-15
 RAIL_WIRE = 19.7e-15
 RAMP = 100e-9
 TRAN_STEP = 0.1e-9
-TRAN_STOP = 0.6e-6
-MEASURE_START = 0.3e-6
+TRAN_STOP = 0.8e-6
+MEASURE_START = 0.4e-6
 SPARE_UNIT = {"rppd": "w=1u l=20u"}
 
 # ----------------------------------------------------------------------------
