@@ -22,12 +22,18 @@ RAMP_END = 0.2e-6
 MEASURE_START = 0.5e-6
 MEASURE_SPAN = 1.0e-6
 MEASURE_GRID = 0.1e-6
+POINT_STOP = 1.5e-6
+POINT_STOP_LONG = 2.0e-6
 CURRENT = "i(vsense)"
 CURRENT_AGREEMENT_PCT = 0.5
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class ShortRun(BenchError):
+    """A point that did not settle in time for its measurement before the run ended."""
 
 
 # ----------------------------------------------------------------------------
@@ -74,15 +80,19 @@ def read_point(path):
     """Frequency and mean I_S of one transient point, after its settling.
 
     The measurement starts at MEASURE_START, or at the next MEASURE_GRID step
-    after a later settling, and must fit before the run ends.
+    after a later settling, and must fit before the run ends; where it does
+    not, ShortRun is raised.
     """
     try:
         clock, stop = edges.clock_edges(path)
-        settle, _ = edges.settle_time(clock, RAMP_END, span=MEASURE_SPAN)
+        try:
+            settle, _ = edges.settle_time(clock, RAMP_END, span=MEASURE_SPAN)
+        except edges.MeasurementError as exc:
+            raise ShortRun(f"{path.name} ends at {stop * 1e6:.3f} us: {exc}") from exc
         start = max(MEASURE_START, math.ceil((RAMP_END + settle) / MEASURE_GRID - 1e-9) * MEASURE_GRID)
         if start + MEASURE_SPAN > stop + 1e-12:
-            raise BenchError(f"{path.name} settles {settle * 1e6:.3f} us after the ramp and ends at "
-                             f"{stop * 1e6:.3f} us, too soon for a {MEASURE_SPAN * 1e6:g} us measurement")
+            raise ShortRun(f"{path.name} settles {settle * 1e6:.3f} us after the ramp and ends at "
+                           f"{stop * 1e6:.3f} us, too soon for a {MEASURE_SPAN * 1e6:g} us measurement")
         point = edges.frequency(clock, start, MEASURE_SPAN)
         plot = rawfile.read(path)
         current = -edges.mean_over(np.real(plot["time"]), np.real(plot[CURRENT]),
@@ -92,6 +102,21 @@ def read_point(path):
     if point["halves_pct"] > edges.HALVES_LIMIT_PCT:
         raise BenchError(f"{path.name}: halves differ by {point['halves_pct']:.5f} %")
     return {"f": point["f"], "halves_pct": point["halves_pct"], "settle": settle, "current": current}
+
+
+def read_points(workdir, header, netlist, step):
+    """Run the points to POINT_STOP and, where one settles too late for its
+    measurement, once more to POINT_STOP_LONG; return the points and the stop."""
+    for stop in (POINT_STOP, POINT_STOP_LONG):
+        run_deck("points", workdir, header, netlist, STEP=step, STOP=f"{stop * 1e6:g}u")
+        try:
+            return {temp: read_point(workdir / f"points_t{temp}.raw") for temp in POINT_TEMPS}, stop
+        except ShortRun as exc:
+            if stop == POINT_STOP_LONG:
+                raise
+            print(f"model bench: {exc}; running the points to {POINT_STOP_LONG * 1e6:g} us",
+                  file=sys.stderr)
+    raise AssertionError("unreachable")
 
 
 # ----------------------------------------------------------------------------
@@ -106,8 +131,7 @@ def simulate(workdir, header, netlist, source, with_noise=True):
 
     if source["corner"] not in POINT_STEP:
         raise BenchError(f"no time step for corner {source['corner']!r}")
-    run_deck("points", workdir, header, netlist, STEP=POINT_STEP[source["corner"]])
-    points = {temp: read_point(workdir / f"points_t{temp}.raw") for temp in POINT_TEMPS}
+    points, stop = read_points(workdir, header, netlist, POINT_STEP[source["corner"]])
     for temp, point in points.items():
         swept = float(np.interp(temp, temps, current))
         if abs(point["current"] / swept - 1.0) * 100.0 > CURRENT_AGREEMENT_PCT:
@@ -141,6 +165,7 @@ def simulate(workdir, header, netlist, source, with_noise=True):
             "current_a": [points[temp]["current"] for temp in POINT_TEMPS],
             "settle_s": [points[temp]["settle"] for temp in POINT_TEMPS],
             "halves_pct": [points[temp]["halves_pct"] for temp in POINT_TEMPS],
+            "stop_s": stop,
         },
         "noise": {
             "estimate": "from .noise of the bias chain and of one ring stage, not a transient noise run",

@@ -36,8 +36,9 @@ xpins    cco_clk 0 cap_cmim w=3.7u l=3.7u
 * ----------------------------------------------------------------------------
 * Each point is its own transient. reset restores the deck's temperature,
 * so the point's own follows it. ribit.model_bench measures f and I_S over
-* 1 us from 0.5 us, or later where the ring settles later, so each point
-* runs to 1.7 us. ribit.model_bench sets the step
+* 1 us from 0.5 us, so each point runs to 1.5 us (@STOP@); where a ring
+* settles later, it runs the deck once more with 2 us points and measures
+* from the next 0.1 us step after the settling. ribit.model_bench sets the step
 * for the corner, about 60 to 70 steps a period at 100 C: 0.2 ns at tt,
 * which read f within 0.025% of a 0.1 ns step in half the CPU time, 0.25 ns
 * at slow and 0.15 ns at fast, where a 0.2 ns step left about 50 steps a
@@ -53,19 +54,19 @@ save v(cco_clk) vsense#branch
 
 reset
 option temp=0
-tran @STEP@ 1.7u 0 @STEP@
+tran @STEP@ @STOP@ 0 @STEP@
 write points_t0.raw v(cco_clk) vsense#branch
 destroy all
 
 reset
 option temp=50
-tran @STEP@ 1.7u 0 @STEP@
+tran @STEP@ @STOP@ 0 @STEP@
 write points_t50.raw v(cco_clk) vsense#branch
 destroy all
 
 reset
 option temp=100
-tran @STEP@ 1.7u 0 @STEP@
+tran @STEP@ @STOP@ 0 @STEP@
 write points_t100.raw v(cco_clk) vsense#branch
 rusage totcputime
 .endc
