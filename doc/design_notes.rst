@@ -1806,15 +1806,19 @@ the last sign-off run's.
 9.1 Transient points
 --------------------
 
-Each point ramps the supply in 0.2 us and runs to 1.7 us. It finds when f
+Each point ramps the supply in 0.2 us and runs to 1.5 us. It finds when f
 stays within 0.05% of its settled value over every window of eight
 periods, and measures f over 1 us from 0.5 us, or from the next 0.1 us step
 after a later settling. The halves of the measurement must agree within
-0.01%. The points first ran to 1.5 us and measured from 0.5 us at the
-latest, and the fault of Section 9.4 then failed the bench's own settling
-check at slow in the CI run of commit b9636cc, which sign-off does not take
-as a catch, so the points now run 0.2 us longer. The
-step was the first cost. At 0.1 ns, three points took 73 s of CPU at tt on
+0.01%. Where a point settles too late for its measurement to end by 1.5 us,
+the bench runs the three points once more to 2 us, and fails if one still
+does not fit. The points first ran to 1.5 us alone, and the fault of
+Section 9.4 then failed the bench's own settling check at slow in the CI
+run of commit b9636cc, which sign-off does not take as a catch. Running
+every point to 1.7 us (commit c1e5ecf) mended that but took the bench's CPU
+time over the plan's target of 20 minutes (Section 9.2), so commit
+251f1eb keeps 1.5 us and runs the longer points only where one is needed.
+The step was the first cost. At 0.1 ns, three points took 73 s of CPU at tt on
 the extracted core, and each time point costs the same (15,224 points in
 22 s for one point, 0.85 ms of it in the kit's device models). A 0.2 ns
 step read f within 0.025% of 0.1 ns at tt in half the time (hand runs of
@@ -1836,11 +1840,14 @@ C`` for each corner, with its six mismatch seeds, at commit 25a5c64 (tt at
 4a851f8, whose benches and circuits are the same). The bench's 21 runs took
 16.7 minutes of CPU in all (322, 263 and 419 s at tt, slow and fast, user
 and system time of each ``signoff sim`` command with its children, by
-``/usr/bin/time``). The points were lengthened from 1.5 to 1.7 us after
-these runs (Section 9.1), and the model bench at tt then gave the same
-figures to every printed digit (``signoff sim signoff/ribit.toml model
---corner tt --samples 0``, outside CI). Its CPU time with the longer points
-was not measured apart.
+``/usr/bin/time``). With the points run to 1.7 us (commit c1e5ecf) the same
+measure gave 21.8 minutes (451, 330 and 529 s) on a clean clone of commit
+c7024f8 after its CI run, over the plan's target of 20 minutes for this
+bench. With the points back at 1.5 us and the 2 us run kept for a late
+settling (commit 251f1eb, whose files were copied into the same clone), it
+gave 18.6 minutes (336, 312 and 467 s), and every figure of the model rows
+was the same as in the CI run of commit c7024f8 to every printed digit.
+Whether any of the 21 runs needed the longer points was not recorded.
 
 .. list-table::
    :header-rows: 1
@@ -1949,9 +1956,11 @@ signoff/ribit.toml model --corner tt --samples 0`` on a patched copy of
 commit 7f23f31) read f of 45.2 to 54.3 MHz and a coarse resolution of
 0.836 C/LSB, so the row coarse_resolution fails. The same copy gave
 0.605 C/LSB at fast, and at slow its 0 C point did not settle within
-0.5 us, so the bench failed its own check there. With the points run to
-1.7 us, the slow point settles in time and the coarse resolution reads
-1.155 C/LSB there (the same patched copy with the final bench).
+0.5 us, so the bench failed its own check there. With the final bench
+(``signoff sim signoff/ribit.toml model --corner slow --samples 0`` on a
+patched clean clone of commit 251f1eb, layout redrawn), the slow points did
+not settle by 1.5 us, the bench ran them to 2 us, and the coarse resolution
+read 1.155 C/LSB, with f of 30.3 to 36.7 MHz and a coarse error of 8.37 C.
 
 10. Conversion logic through the OpenROAD flow
 ==============================================

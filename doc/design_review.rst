@@ -11,7 +11,8 @@ Ribit design review
 
 The plan was read by reviewers who had no part in it, and each finding below
 came with a failing case. A second read of the plan added S1 to S3, and a
-review of the first cut added C1 to C9. Every finding is listed with its
+review of the first cut added C1 to C9, and a review of the model bench
+added D1. Every finding is listed with its
 severity, the fix taken and the test or run that covers it. Where the
 covering part is not built yet, the row says so and the part is on the
 pending list in ``signoff/pending``.
@@ -210,6 +211,20 @@ pending list in ``signoff/pending``.
      - minor
      - The README states the time of ``make sim`` and ``make test``.
      - README, Section 5.
+   * - D1
+     - With every transient point run to 1.7 us, the model bench's 21 runs
+       took 21.8 minutes of CPU (451, 330 and 529 s at tt, slow and fast,
+       ``/usr/bin/time`` on each ``signoff sim`` on a clean clone of commit
+       c7024f8), over the plan's target of 20 minutes.
+     - minor
+     - The points run to 1.5 us, and once more to 2 us only where a point
+       settles too late for its 1 us measurement (design notes,
+       Section 9.1).
+     - ``tests/test_model_bench.py`` (a late point is run again to 2 us, a
+       point that never settles fails after the second run). 18.6 minutes
+       of CPU for the 21 runs at commit 251f1eb, same figures (design
+       notes, Section 9.2); the ring-source fault at slow settles in the
+       2 us run and fails ``coarse_resolution`` at 1.155 C/LSB (Section 9.4).
 
 2. Bench CPU time
 =================
@@ -264,11 +279,12 @@ a core counts its wait too.
        at commit ecdf935
    * - model
      - 3 and 18 mismatch samples
-     - DC sweep, three points of 1.5 us, noise estimate
-     - not in run X; 16.7 min of CPU for all 21 runs in runs M of the
-       README (322, 263 and 419 s at tt, slow and fast, by
-       ``/usr/bin/time`` on each ``signoff sim``), with points of 1.5 us,
-       since lengthened to 1.7 us (design notes, Section 9.1)
+     - DC sweep, three points of 1.5 us (2 us where one settles late),
+       noise estimate
+     - not in run X; 18.6 min of CPU for all 21 runs (336, 312 and 467 s
+       at tt, slow and fast, by ``/usr/bin/time`` on each ``signoff
+       sim``) at commit 251f1eb; 21.8 min with every point at 1.7 us
+       (commit c1e5ecf); design notes, Section 9.2
    * - agreement
      - 3
      - model's block runs, then 39 us of the whole circuit
