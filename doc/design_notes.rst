@@ -1848,8 +1848,9 @@ settling (commit 251f1eb, whose files were copied into the same clone), it
 gave 18.6 minutes (336, 312 and 467 s), and every figure of the model rows
 was the same as in the CI run of commit c7024f8 to every printed digit.
 In the CI run of commit bd5d406 on a clean clone none of the 21 runs
-needed the longer points: the points deck left in each of their run folders
-stops at 1.5 us, and the latest settling the runs printed was 0.273 us.
+needed the longer points: each run's parameter file records a stop of
+1.5 us, as does the points deck left in its run folder, and the latest
+settling the runs printed was 0.273 us.
 
 .. list-table::
    :header-rows: 1
