@@ -222,10 +222,10 @@ prints that file. The open items are the following.
   225, so a machine of 2 cores would run past CI's limit of 120 minutes.
   With the model, agreement and flow benches, `.ci/run` took 65 minutes in
   the CI run of commit c7024f8 and 69 (4168 s) in the CI run of commit
-  bd5d406, and the benches about 340 CPU minutes. The
-  top bench's seven runs take 232 of those minutes. The kit's resistor
-  models and the logic's input bridge take most of their time (design notes,
-  Section 4.13; design review, Section 2).
+  bd5d406, and the benches about 340 CPU minutes. The top bench's seven
+  runs take 232 of those minutes. The kit's resistor models and the logic's
+  input bridge take most of their time (design notes, Section 4.13; design
+  review, Section 2).
 
 ## 5. Use
 
