@@ -1850,8 +1850,9 @@ was the same as in the CI run of commit c7024f8 to every printed digit.
 In the CI run of commit bd5d406 on a clean clone none of the 21 runs
 needed the longer points: each run's parameter file records a stop of
 1.5 us, as does the points deck left in its run folder, and the latest
-settling the runs printed was 0.273 us after the supply ramp, so every
-measurement started at 0.5 us.
+settling the runs printed was 0.273 us after the supply ramp, which ends
+at 0.2 us, so every measurement started at its earliest, 0.5 us, and ran to
+1.5 us.
 
 .. list-table::
    :header-rows: 1
