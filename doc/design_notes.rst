@@ -1963,9 +1963,13 @@ commit 7f23f31) read f of 45.2 to 54.3 MHz and a coarse resolution of
 0.605 C/LSB at fast, and at slow its 0 C point did not settle within
 0.5 us, so the bench failed its own check there. With the final bench
 (``signoff sim signoff/ribit.toml model --corner slow --samples 0`` on a
-patched clean clone of commit 251f1eb, layout redrawn), the slow points did
-not settle by 1.5 us, the bench ran them to 2 us, and the coarse resolution
-read 1.155 C/LSB, with f of 30.3 to 36.7 MHz and a coarse error of 8.37 C.
+patched clean clone of commit 251f1eb, layout redrawn), the slow 0 C point
+had not settled 1 us before the end of its 1.5 us run, the bench ran the
+points to 2 us, and the coarse resolution read 1.155 C/LSB, with f of 30.3
+to 36.7 MHz and a coarse error of 8.37 C. The fault run of the CI run of
+commit e5b14f3 on a clean clone gave the same: coarse resolution 0.836,
+1.155 and 0.605 C/LSB at tt, slow and fast, the slow points run to 2 us and
+settled 0.343 us after the supply ramp.
 
 10. Conversion logic through the OpenROAD flow
 ==============================================
