@@ -221,8 +221,9 @@ prints that file. The open items are the following.
   its bench runs add up to about 290 minutes of CPU time, against the plan's
   225, so a machine of 2 cores would run past CI's limit of 120 minutes.
   With the model, agreement and flow benches, `.ci/run` took 65 minutes in
-  the CI run of commit c7024f8 and 69 (4168 s) in the CI run of commit
-  bd5d406, and the benches about 340 CPU minutes. The top bench's seven
+  the CI run of commit c7024f8, 69 (4168 s) in that of commit bd5d406 and
+  54 (3233 s) in that of commit e5b14f3, with the same circuits and
+  benches, and the benches about 340 CPU minutes. The top bench's seven
   runs take 232 of those minutes. The kit's resistor models and the logic's
   input bridge take most of their time (design notes, Section 4.13; design
   review, Section 2).
@@ -244,7 +245,7 @@ the following table.
 | Command                  | Action | Time |
 |--------------------------|--------|------|
 | `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | about 35 minutes at tt and 50 at fast, with three cores free (run X: 29 to 33 minutes for each tt run, 42 and 49 for the fast runs) |
-| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 51 minutes on 8 cores (run X) and 60 in the CI run of commit db158fd, about 290 CPU minutes (run X); with the model, agreement and flow benches, 65 minutes on 8 cores in the CI run of commit c7024f8, 69 in that of bd5d406, and about 340 CPU minutes (row ci_time of signoff/pending) |
+| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 51 minutes on 8 cores (run X) and 60 in the CI run of commit db158fd, about 290 CPU minutes (run X); with the model, agreement and flow benches, 65 minutes on 8 cores in the CI run of commit c7024f8, 69 in that of bd5d406, 54 in that of e5b14f3, and about 340 CPU minutes (row ci_time of signoff/pending) |
 
 `python -m ribit.model --range fine --trim 20,80` prints the code, the
 error with its noise share, and the resolution at every degree from 0 to
