@@ -31,12 +31,15 @@ module ribit_ctrl (
   assign ref_rst_n = ref_reset_sync[1];
 
   // window sequencing
-  // Phase 0 gives the window to counter a and phase 1 to counter b. The first
-  // boundary after reset keeps phase 0. Each counter keeps the range of its
-  // own window, so its full-scale check still holds while the synchroniser
-  // lets the last edges of that window through after the boundary.
+  // Phase 0 gives the window to counter a and phase 1 to counter b. Reset
+  // leaves phase 1, so counter b takes the edges before the first window and
+  // is cleared after it like any counter that has been read. Each counter
+  // keeps the range of its own window, so its full-scale check still holds
+  // while the synchroniser lets the last edges of that window through after
+  // the boundary.
   logic       running;
   logic       phase;
+  logic       ended;
   logic       done;
   logic [2:0] period;
   logic       range_a;
@@ -50,19 +53,21 @@ module ribit_ctrl (
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
       running <= 1'b0;
-      phase   <= 1'b0;
+      phase   <= 1'b1;
+      ended   <= 1'b0;
       done    <= 1'b0;
       period  <= 3'd0;
       range_a <= 1'b0;
       range_b <= 1'b0;
     end else begin
-      done <= boundary && running;
+      ended <= boundary;
+      done  <= boundary && running;
       if (boundary) begin
         running <= 1'b1;
-        phase   <= phase ^ running;
+        phase   <= ~phase;
         period  <= 3'd0;
-        if (phase ^ running) range_b <= range;
-        else                 range_a <= range;
+        if (phase) range_a <= range;
+        else       range_b <= range;
       end else begin
         period <= period + 3'd1;
       end
@@ -82,8 +87,8 @@ module ribit_ctrl (
       clear_b_request <= 1'b0;
     end else begin
       valid           <= done;
-      clear_a_request <= done &  phase;
-      clear_b_request <= done & ~phase;
+      clear_a_request <= ended &  phase;
+      clear_b_request <= ended & ~phase;
       if (done) code <= phase ? count_a : count_b;
     end
 
@@ -101,24 +106,15 @@ module ribit_ctrl (
   // CCO domain
   // ==========================================================================
 
-  // reset synchroniser
-  // The CCO domain leaves reset when the first window opens, so the first
-  // gate opening sees the same two-flop latency as every phase handover.
-  logic [1:0] cco_reset_sync;
-  logic       cco_rst_n;
-
-  always_ff @(posedge cco_clk or negedge rst_n)
-    if (!rst_n) cco_reset_sync <= 2'b00;
-    else        cco_reset_sync <= {cco_reset_sync[0], running};
-
-  assign cco_rst_n = cco_reset_sync[1];
-
   // phase synchroniser
+  // No reset synchroniser runs on cco_clk. Reset sets phase 1 on both sides,
+  // so the first window opens through the same two-flop handover as every
+  // later one, and the gates need no reset of their own.
   logic [1:0] phase_sync;
 
-  always_ff @(posedge cco_clk or negedge cco_rst_n)
-    if (!cco_rst_n) phase_sync <= 2'b00;
-    else            phase_sync <= {phase_sync[0], phase};
+  always_ff @(posedge cco_clk or negedge rst_n)
+    if (!rst_n) phase_sync <= 2'b11;
+    else        phase_sync <= {phase_sync[0], phase};
 
   // clock gates
   // Full scale is reached through a change of bit 0 only, so the gate closes
@@ -132,8 +128,8 @@ module ribit_ctrl (
 
   assign full_a   = range_a ? count_a == FINE_FULL : count_a[11:0] == COARSE_FULL[11:0];
   assign full_b   = range_b ? count_b == FINE_FULL : count_b[11:0] == COARSE_FULL[11:0];
-  assign enable_a = cco_rst_n & ~phase_sync[1] & ~full_a;
-  assign enable_b = cco_rst_n &  phase_sync[1] & ~full_b;
+  assign enable_a = ~phase_sync[1] & ~full_a;
+  assign enable_b =  phase_sync[1] & ~full_b;
 
   ribit_clock_gate gate_a (.clk(cco_clk), .enable(enable_a), .gated(clock_a));
   ribit_clock_gate gate_b (.clk(cco_clk), .enable(enable_b), .gated(clock_b));
