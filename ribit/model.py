@@ -158,8 +158,9 @@ def reading(count, trim, code_low, code_high):
     return trim[0] + (count - code_low) * (trim[1] - trim[0]) / (code_high - code_low)
 
 
-def noise_c(params, range_name, trim, temp, step):
-    """Standard deviation of the reading in C from count noise.
+def noise_parts_c(params, range_name, trim, temp, step):
+    """Standard deviations in C of the reading's own count noise and of the
+    trim codes' noise carried to temperature T.
 
     The reading's count and both trim codes are independent. The line
     carries a trim code's noise to temperature T with weights 1 - x and x,
@@ -169,7 +170,12 @@ def noise_c(params, range_name, trim, temp, step):
     reading_sigma = params["noise"][f"{range_name}_sigma_lsb"]
     trim_sigma = params["noise"]["fine_sigma_lsb"] / scale
     x = (temp - trim[0]) / (trim[1] - trim[0])
-    return abs(step) * math.sqrt(reading_sigma ** 2 + ((1 - x) ** 2 + x ** 2) * trim_sigma ** 2)
+    return abs(step) * reading_sigma, abs(step) * math.sqrt((1 - x) ** 2 + x ** 2) * trim_sigma
+
+
+def noise_c(params, range_name, trim, temp, step):
+    """Standard deviation of the reading in C from count noise, reading and trim codes together."""
+    return math.hypot(*noise_parts_c(params, range_name, trim, temp, step))
 
 
 def evaluate(params, range_name="coarse", trim=(20.0, 80.0), sigmas=SIGMAS, temps=TEMPS):
@@ -192,10 +198,13 @@ def evaluate(params, range_name="coarse", trim=(20.0, 80.0), sigmas=SIGMAS, temp
                   for count in count_bounds(counts, full_scale)
                   for first in trim_first for second in trim_second]
         quantization = max(errors, key=abs)
-        spread = sigmas * noise_c(params, range_name, trim, temp, step)
+        reading_noise, trim_noise = noise_parts_c(params, range_name, trim, temp, step)
+        spread = sigmas * math.hypot(reading_noise, trim_noise)
         rows.append({"temp_c": float(temp), "code": int(math.floor(counts)),
                      "mean_count": float(counts), "quantization_c": float(quantization),
                      "noise_c": float(spread),
+                     "noise_reading_c": float(sigmas * reading_noise),
+                     "noise_trim_c": float(sigmas * trim_noise),
                      "error_c": float(quantization + math.copysign(spread, quantization)),
                      "error_low_c": float(min(errors) - spread),
                      "error_high_c": float(max(errors) + spread)})

@@ -79,6 +79,15 @@ def test_trim_noise_carried_by_the_line():
     assert abs(rows[0]["error_c"]) == pytest.approx(expected, rel=1e-6)
 
 
+def test_noise_split_into_reading_and_trim_shares():
+    # Reading 1 count and trim codes 8 fine counts (1 coarse count), both at 0.2 C a count
+    rows = model.evaluate(linear_params(coarse_sigma=1.0, fine_sigma=8.0), "coarse", temps=np.array([10.0]))
+    trim = 3 * 0.2 * ((7 / 6) ** 2 + (1 / 6) ** 2) ** 0.5
+    assert rows[0]["noise_reading_c"] == pytest.approx(0.6, rel=1e-6)
+    assert rows[0]["noise_trim_c"] == pytest.approx(trim, rel=1e-6)
+    assert rows[0]["noise_c"] == pytest.approx((0.36 + trim ** 2) ** 0.5, rel=1e-6)
+
+
 def test_falling_count_is_refused():
     with pytest.raises(model.ModelError):
         model.evaluate(linear_params(slope_hz=-0.25e6), "coarse")
