@@ -146,11 +146,11 @@ def simulate(workdir, header, netlist, source, with_noise=True):
         sigmas = {name: counts[name]["total"] for name in model.WINDOW_PERIODS}
         summary = {
             "netlist": "schematic blocks ribit_isrc, ribit_bias, ribit_cco and ribit_buf",
-            "stage_current_a": estimate["current"],
-            "coarse_flicker_sigma_lsb": counts["coarse"]["flicker"],
-            "coarse_white_sigma_lsb": counts["coarse"]["white"],
-            "coarse_relative_sigma": counts["coarse"]["relative"],
-            "coarse_shares": counts["coarse"]["shares"],
+            "current_a": estimate["current"],
+            "edge_jitter_s": estimate["edge_jitter"],
+            "coarse_current_sigma_lsb": counts["coarse"]["current"],
+            "coarse_jitter_sigma_lsb": counts["coarse"]["jitter"],
+            "coarse_flicker_share": counts["coarse"]["flicker_share"],
         }
     else:
         sigmas = {name: 0.0 for name in model.WINDOW_PERIODS}
@@ -168,7 +168,7 @@ def simulate(workdir, header, netlist, source, with_noise=True):
             "stop_s": stop,
         },
         "noise": {
-            "estimate": "from .noise of the sensing branch, the bias and six held ring stages, not a transient noise run",
+            "estimate": "from .noise of the bias chain and of one ring stage, not a transient noise run",
             "sigmas_added": model.SIGMAS,
             "coarse_sigma_lsb": sigmas["coarse"],
             "fine_sigma_lsb": sigmas["fine"],
@@ -235,11 +235,6 @@ def print_figures(params):
     print(f"settle_max_us = {max(ring['settle_s']) * 1e6:.4f}")
     print(f"noise_coarse_sigma_lsb = {params['noise']['coarse_sigma_lsb']:.4g}")
     print(f"noise_fine_sigma_lsb = {params['noise']['fine_sigma_lsb']:.4g}")
-    details = params["noise"]["details"]
-    if "coarse_relative_sigma" in details:
-        print(f"noise_coarse_ppm = {details['coarse_relative_sigma'] * 1e6:.2f}")
-        for part, share in details["coarse_shares"].items():
-            print(f"noise_share_{part.replace(' ', '_')} = {share:.4f}")
     for range_name in ("coarse", "fine"):
         rows = model.evaluate(params, range_name)
         error, error_temp = model.worst(rows, "error_c")

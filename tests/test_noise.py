@@ -92,6 +92,13 @@ def test_garbled_density_fails():
         noise.count_sigma_lsb((SWEEP, psd), CURRENT, F0, noise.COARSE_WINDOW)
 
 
+def test_jitter_known_answer():
+    # 1 ps on each of six edges a period, over f W = 1600 periods
+    sigma = noise.jitter_sigma_lsb(1e-12, F0, noise.COARSE_WINDOW)
+    assert sigma == pytest.approx(F0 * 1e-12 * math.sqrt(6 * 1600), rel=1e-12)
+    assert noise.jitter_sigma_lsb(1e-12, F0, noise.FINE_WINDOW) == pytest.approx(sigma * math.sqrt(8))
+
+
 @pytest.mark.parametrize("parts, total, dominant", [
     ({"current": 3.0, "jitter": 4.0}, 5.0, "jitter"),
     ({"jitter": 4.0, "current": 3.0}, 5.0, "jitter"),
@@ -111,12 +118,18 @@ def test_combine_refuses_negative():
 # Band integral, bandwidth and spectrum ends
 # ----------------------------------------------------------------------------
 
-def test_single_pole_integral():
+def test_single_pole_integral_and_bandwidth():
     frequency = np.geomspace(1.0, 1e12, 241)
     pole = 66e3
     psd = 4e-12 / (1 + (frequency / pole) ** 2)
     expected = 4e-12 * pole * (math.atan(100) - math.atan(1 / pole))
     assert noise.band_integral(frequency, psd, 1.0, 100 * pole) == pytest.approx(expected, rel=1e-3)
+    assert noise.stage_bandwidth(frequency, psd) == pytest.approx(pole, rel=0.01)
+
+
+def test_bandwidth_needs_a_fall():
+    with pytest.raises(NoiseError):
+        noise.stage_bandwidth(SWEEP, np.full_like(SWEEP, 1e-12))
 
 
 def test_rising_top_widens_the_tail():
@@ -158,10 +171,10 @@ def device_columns(frequency):
     return {
         "frequency": frequency,
         "inoise_spectrum": total,
-        "onoise_n.xup2.xsp1.nsg13_lv_pmos": device,
-        "onoise_n.xup2.xsp1.nsg13_lv_pmos_flicker": np.zeros_like(frequency),
-        "onoise_n.xup2.xsp1.nsg13_lv_pmos_flicker ": flicker,
-        "onoise_n.xup2.xsp1.nsg13_lv_pmos_idid": thermal,
+        "onoise_n.xpsa.nsg13_lv_pmos": device,
+        "onoise_n.xpsa.nsg13_lv_pmos_flicker": np.zeros_like(frequency),
+        "onoise_n.xpsa.nsg13_lv_pmos_flicker ": flicker,
+        "onoise_n.xpsa.nsg13_lv_pmos_idid": thermal,
         "onoise_n.xisrc.xrh01.nr1": resistor,
         "onoise_spectrum": total,
     }
@@ -176,13 +189,13 @@ def test_spectrum_read_back(tmp_path):
     columns = device_columns(SWEEP)
     spectrum = noise.read_spectrum(write_spectrum(tmp_path / "good.raw", columns))
     assert np.allclose(spectrum.psd, columns["onoise_spectrum"] ** 2, rtol=1e-12)
-    assert set(spectrum.devices) == {"n.xup2.xsp1.nsg13_lv_pmos", "n.xisrc.xrh01.nr1"}
+    assert set(spectrum.devices) == {"n.xpsa.nsg13_lv_pmos", "n.xisrc.xrh01.nr1"}
 
     # both sources of one name add up
-    flicker = columns["onoise_n.xup2.xsp1.nsg13_lv_pmos_flicker "] ** 2
+    flicker = columns["onoise_n.xpsa.nsg13_lv_pmos_flicker "] ** 2
     assert np.allclose(spectrum.white(), spectrum.psd - flicker, rtol=1e-12)
     parts = spectrum.group()
-    assert np.allclose(parts["charging stages"], columns["onoise_n.xup2.xsp1.nsg13_lv_pmos"] ** 2)
+    assert np.allclose(parts["ring source"], columns["onoise_n.xpsa.nsg13_lv_pmos"] ** 2)
     assert np.allclose(parts["resistor string"], columns["onoise_n.xisrc.xrh01.nr1"] ** 2)
 
 
@@ -226,52 +239,85 @@ def test_falling_frequency_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Stage currents, deck tokens and count figures
+# Ring transient figures
 # ----------------------------------------------------------------------------
 
-def test_stage_currents_mean():
-    values = [5.0e-6, 5.1e-6, 4.9e-6, 5.05e-6, 4.95e-6, 5.0e-6]
-    assert noise.stage_currents(values) == pytest.approx(5.0e-6, rel=1e-12)
+def triangle(rise, fall, swing=0.5, periods=40, step=5e-12):
+    """Node rising at rise and falling at fall (V/s) between 0 and swing."""
+    up, down = swing / rise, swing / fall
+    period = up + down
+    time = np.arange(0.0, periods * period, step)
+    phase = np.mod(time, period)
+    value = np.where(phase < up, rise * phase, swing - fall * (phase - up))
+    return time, value, 1.0 / period
 
 
-@pytest.mark.parametrize("values", [
-    [5e-6] * 5,
-    [5e-6] * 5 + [-5e-6],
-    [5e-6] * 5 + [0.0],
-    [5e-6] * 5 + [float("nan")],
-    [5e-6] * 5 + [10e-6],
-    [10e-6] + [5e-6] * 5,
+@pytest.mark.parametrize("rise, fall", [(0.2e9, 0.4e9), (0.4e9, 0.2e9)])
+def test_edge_slopes_in_both_orders(rise, fall):
+    time, value, _ = triangle(rise, fall)
+    measured = noise.edge_slopes(time, value, 0.21, 0.0)
+    assert measured == (pytest.approx(rise, rel=1e-6), pytest.approx(fall, rel=1e-6))
+
+
+def test_edge_slopes_need_crossings():
+    time, value, _ = triangle(0.2e9, 0.4e9)
+    with pytest.raises(NoiseError):
+        noise.edge_slopes(time, value, 0.6, 0.0)
+
+
+def test_ring_figures_known_answer():
+    time, value, frequency = triangle(0.2e9, 0.4e9)
+    rail = 0.5 + 0.01 * np.sin(2 * np.pi * frequency * time)
+    current = np.full_like(time, 2.5e-6)
+    figures = noise.ring_figures(time, value, rail, current, time[-1] / 4)
+    assert figures["frequency"] == pytest.approx(frequency, rel=1e-4)
+    assert figures["rail"] == pytest.approx(0.5, abs=1e-5)
+    assert figures["current"] == pytest.approx(2.5e-6, rel=1e-9)
+
+
+def test_stopped_ring_fails():
+    time = np.linspace(0.0, 1e-6, 1001)
+    with pytest.raises(NoiseError, match="does not run"):
+        noise.ring_figures(time, np.full_like(time, 0.25), np.full_like(time, 0.5), np.full_like(time, 1e-6), 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Ring devices from the netlist
+# ----------------------------------------------------------------------------
+
+RING = """* ring
+.subckt ribit_cco vdd vss vbiasp vbiasn ring
+XPSA  rail vbiasp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 ; unit
+XPSB  rail vbiasp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+XPSC  rail vbiasp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+XPSD  rail vbiasp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+XP1   n1 ring rail vdd sg13_lv_pmos w=4.8u
++ l=0.13u ng=1
+XN1   n1 ring vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+XP2   n2 n1 rail vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN2   n2 n1 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+XP3   ring n2 rail vdd sg13_lv_pmos w=4.8u l=0.13u ng=1
+XN3   ring n2 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1
+.ends ribit_cco
+"""
+
+
+def test_ring_devices_read(tmp_path):
+    path = tmp_path / "ring.sp"
+    path.write_text(RING)
+    devices = noise.ring_devices([path])
+    assert devices["XP1"] == (("n1", "ring", "rail", "vdd"), "sg13_lv_pmos", "w=4.8u l=0.13u ng=1")
+    assert devices["XPSA"][2] == "w=5u l=0.5u ng=1"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XN3   ring n2 vss vss", "XN3   n2 ring vss vss", "XN3"),
+    ("XPSD  rail vbiasp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1\n", "", "XPSD"),
+    (".ends ribit_cco", "", ".ends"),
+    ("ribit_cco vdd", "ribit_ring vdd", "ribit_cco"),
 ])
-def test_stage_currents_refused(values):
-    with pytest.raises(NoiseError):
-        noise.stage_currents(values)
-
-
-def test_fill_replaces_every_token():
-    assert noise.fill("v1 a 0 dc @VDD@\n.include @HEADER@", VDD="1.2", HEADER="h.sp") == "v1 a 0 dc 1.2\n.include h.sp"
-    with pytest.raises(NoiseError):
-        noise.fill("v1 a 0 dc @VDD@ @LEFT@", VDD="1.2")
-
-
-def test_count_figures_split_and_shares():
-    # Two blocks, one all flicker and one all white, of equal count noise
-    flicker_part = 1e-24 * 1e5 / SWEEP
-    white_part = np.full_like(SWEEP, 1e-24)
-    result = {
-        "current": CURRENT,
-        "spectrum": (SWEEP, flicker_part + white_part),
-        "flicker": (SWEEP, flicker_part),
-        "parts": {"M1": flicker_part, "charging stages": white_part, "bench": np.zeros_like(SWEEP)},
-    }
-    figures = noise.count_figures(result, F0)
-    coarse = figures["coarse"]
-    flicker = noise.count_sigma_lsb((SWEEP, flicker_part), CURRENT, F0, noise.COARSE_WINDOW, tail_limit=None)
-    white = noise.count_sigma_lsb((SWEEP, white_part), CURRENT, F0, noise.COARSE_WINDOW, tail_limit=None)
-    assert coarse["total"] == pytest.approx(math.hypot(flicker, white), rel=1e-3)
-    assert coarse["flicker"] == pytest.approx(flicker, rel=1e-9)
-    assert coarse["white"] == pytest.approx(white, rel=1e-2)
-    assert coarse["shares"]["M1"] + coarse["shares"]["charging stages"] == pytest.approx(1.0, rel=1e-3)
-    assert "bench" not in coarse["shares"]
-    assert coarse["relative"] == pytest.approx(coarse["total"] / (F0 * noise.COARSE_WINDOW))
-    # A fine window averages white noise over eight times the time
-    assert figures["fine"]["white"] / figures["fine"]["total"] < white / coarse["total"]
+def test_ring_devices_refused(tmp_path, old, new, message):
+    path = tmp_path / "ring.sp"
+    path.write_text(RING.replace(old, new))
+    with pytest.raises(NoiseError, match=message):
+        noise.ring_devices([path])
