@@ -21,71 +21,39 @@ XM1H  vbiasp vbiasp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
 * ----------------------------------------------------------------------------
 * Resistor string, 62% rhigh and 38% rsil in every 4% step
 * ----------------------------------------------------------------------------
-* Each step is one rhigh unit (5.02 kohm) and one rsil unit (3.08 kohm). The
+* A step is 5.02 kohm of rhigh and 3.08 kohm of rsil at tt and 27 C. The
 * falling rhigh and rising rsil leave a concave 1/R that cancels the convex
-* VDD - VSG(T) of M1. The trim segments hold the same pairs, so the code
+* VDD - VSG(T) of M1. The trim segments hold the same mix, so the code
 * scales R without moving its temperature coefficient.
+*
+* Each segment is one bent rhigh and one bent rsil. Their lengths give the
+* resistance of the segment's steps as separate 4u x 14.36u rhigh and
+* 0.5u x 227.3u rsil units in series, so the end resistance of the units
+* that are gone is made up in the body. The layout draws l, b and ps as
+* written here: l is one stripe and the model adds each bend.
+*
+* The rhigh PCell is used with odd b and its stripes 0.7 um apart. Closer
+* than 0.4 um it pushes the contacts out of the stripes, and at 0.4 um its
+* contact implants leave pSD and EXTBlock notches under 0.31 um.
 
 * main string, 18 steps
-XRH01  vbiasp m1     vss rhigh w=4u   l=14.36u
-XRS01  m1     m2     vss rsil  w=0.5u l=227.3u
-XRH02  m2     m3     vss rhigh w=4u   l=14.36u
-XRS02  m3     m4     vss rsil  w=0.5u l=227.3u
-XRH03  m4     m5     vss rhigh w=4u   l=14.36u
-XRS03  m5     m6     vss rsil  w=0.5u l=227.3u
-XRH04  m6     m7     vss rhigh w=4u   l=14.36u
-XRS04  m7     m8     vss rsil  w=0.5u l=227.3u
-XRH05  m8     m9     vss rhigh w=4u   l=14.36u
-XRS05  m9     m10    vss rsil  w=0.5u l=227.3u
-XRH06  m10    m11    vss rhigh w=4u   l=14.36u
-XRS06  m11    m12    vss rsil  w=0.5u l=227.3u
-XRH07  m12    m13    vss rhigh w=4u   l=14.36u
-XRS07  m13    m14    vss rsil  w=0.5u l=227.3u
-XRH08  m14    m15    vss rhigh w=4u   l=14.36u
-XRS08  m15    m16    vss rsil  w=0.5u l=227.3u
-XRH09  m16    m17    vss rhigh w=4u   l=14.36u
-XRS09  m17    m18    vss rsil  w=0.5u l=227.3u
-XRH10  m18    m19    vss rhigh w=4u   l=14.36u
-XRS10  m19    m20    vss rsil  w=0.5u l=227.3u
-XRH11  m20    m21    vss rhigh w=4u   l=14.36u
-XRS11  m21    m22    vss rsil  w=0.5u l=227.3u
-XRH12  m22    m23    vss rhigh w=4u   l=14.36u
-XRS12  m23    m24    vss rsil  w=0.5u l=227.3u
-XRH13  m24    m25    vss rhigh w=4u   l=14.36u
-XRS13  m25    m26    vss rsil  w=0.5u l=227.3u
-XRH14  m26    m27    vss rhigh w=4u   l=14.36u
-XRS14  m27    m28    vss rsil  w=0.5u l=227.3u
-XRH15  m28    m29    vss rhigh w=4u   l=14.36u
-XRS15  m29    m30    vss rsil  w=0.5u l=227.3u
-XRH16  m30    m31    vss rhigh w=4u   l=14.36u
-XRS16  m31    m32    vss rsil  w=0.5u l=227.3u
-XRH17  m32    m33    vss rhigh w=4u   l=14.36u
-XRS17  m33    m34    vss rsil  w=0.5u l=227.3u
-XRH18  m34    m35    vss rhigh w=4u   l=14.36u
-XRS18  m35    t2     vss rsil  w=0.5u l=227.3u
+XRH1  vbiasp m1  vss rhigh w=4u   l=39.255u b=5  ps=0.7u   ; 90.40 kohm
+XRS1  m1     t2  vss rsil  w=0.5u l=44.485u b=90 ps=0.18u  ; 55.40 kohm
 
 * ----------------------------------------------------------------------------
 * Trim segments at the ground end, 4, 2 and 1 steps
 * ----------------------------------------------------------------------------
 * 16% of R at 3'b000, shorted at the nominal code
-XRH19  t2     t2_1   vss rhigh w=4u   l=14.36u
-XRS19  t2_1   t2_2   vss rsil  w=0.5u l=227.3u
-XRH20  t2_2   t2_3   vss rhigh w=4u   l=14.36u
-XRS20  t2_3   t2_4   vss rsil  w=0.5u l=227.3u
-XRH21  t2_4   t2_5   vss rhigh w=4u   l=14.36u
-XRS21  t2_5   t2_6   vss rsil  w=0.5u l=227.3u
-XRH22  t2_6   t2_7   vss rhigh w=4u   l=14.36u
-XRS22  t2_7   t1     vss rsil  w=0.5u l=227.3u
+XRH2  t2     t2_1  vss rhigh w=4u   l=26.4u   b=1  ps=0.7u   ; 20.09 kohm
+XRS2  t2_1   t1    vss rsil  w=0.5u l=44.965u b=19 ps=0.18u  ; 12.31 kohm
 
 * 8% of R
-XRH23  t1     t1_1   vss rhigh w=4u   l=14.36u
-XRS23  t1_1   t1_2   vss rsil  w=0.5u l=227.3u
-XRH24  t1_2   t1_3   vss rhigh w=4u   l=14.36u
-XRS24  t1_3   t0     vss rsil  w=0.5u l=227.3u
+XRH3  t1     t1_1  vss rhigh w=4u   l=28.835u b=0  ps=0.7u   ; 10.04 kohm
+XRS3  t1_1   t0    vss rsil  w=0.5u l=44.935u b=9  ps=0.18u  ; 6.156 kohm
 
 * 4% of R
-XRH25  t0     t0_1   vss rhigh w=4u   l=14.36u
-XRS25  t0_1   vss    vss rsil  w=0.5u l=227.3u
+XRH4  t0     t0_1  vss rhigh w=4u   l=14.36u  b=0  ps=0.7u   ; 5.022 kohm
+XRS4  t0_1   vss   vss rsil  w=0.5u l=44.875u b=4  ps=0.18u  ; 3.078 kohm
 
 * ----------------------------------------------------------------------------
 * Trim switches

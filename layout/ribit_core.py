@@ -19,12 +19,11 @@ OUTPUT = pathlib.Path("build/layout/ribit_core.gds")
 ROWS = ["string", "trim", "ring", "ngroup", "pgroup"]    # bottom to top
 PGROUP_GATE = "vbiasp"   # PMOS on this gate form the PMOS matched group
 NGROUP_GATE = "vbiasn"   # NMOS on this gate form the NMOS matched group
-STRING_ROWS = 2          # the resistor string is folded into this many rows
+STRING_ROWS = 1          # the resistor string is folded into this many rows
 GROUP_ROWS = {"pgroup": 1, "ngroup": 2}    # a matched group folded into rows
 CAP_ROWS = {"xcco": "ring", "xbias": "string"}    # MIMs over these rows
-RSIL_SEGMENT = 50.0      # longest straight rsil segment; a unit takes an odd count
 MOS_DUMMIES = 1          # at each end of a matched group
-RES_DUMMIES = 1          # strips at each end of each resistor row
+RES_DUMMIES = 1          # one-stripe strips at each end of each resistor row
 
 TIE = 1.0                # ntap1 and ptap1 are 1 um squares
 TIE_GAP = 0.6            # tie to the device's Activ
@@ -56,6 +55,10 @@ LAYERS = {
     "Metal5":    (67, 0),
     "TopMetal1": (126, 0),
     "NWell":     (31, 0),
+    "PolyRes":   (128, 0),
+    "RES":       (24, 0),
+    "HeatRes":   (52, 0),
+    "EXTBlock":  (111, 0),
     "Activ":     (1, 0),
     "MIM":       (36, 0),
 }
@@ -87,6 +90,10 @@ class Device:
 
     def same_size(self, nets):
         return Device(self.name + "_dummy", nets, self.model, self.params, self.parent)
+
+    def one_stripe(self, nets):
+        """Dummy of a bent resistor: one stripe of the same width and length."""
+        return Device(self.name + "_dummy", nets, self.model, dict(self.params, b="0"), self.parent)
 
 
 def read_subckts(path):
@@ -309,19 +316,61 @@ def microns(value):
 
 
 def res_cell(canvas, device):
-    """Resistor PCell; a long rsil unit becomes serial segments of equal length."""
+    """Resistor PCell with the schematic's l, b and ps; a bent rsil is drawn here."""
     params = {"w": device.params["w"], "l": device.params["l"]}
-    if device.model != "rsil":
-        params["b"] = device.params.get("b", "0")
-    else:
-        length = microns(device.params["l"])
-        count = int(length // RSIL_SEGMENT) + 1
-        count += 1 - count % 2
-        if count > 1:
-            pitch = microns(device.params["w"]) + 1.0
-            params.update({"l": f"{length / count:.4f}u", "NumberOfSegments": count,
-                           "SegmentConnection": "Serial", "SegmentSpacing": f"{pitch:.3f}u"})
+    bends = int(device.params.get("b", "0"))
+    if device.model == "rsil":
+        if bends:
+            return rsil_meander(canvas, device.params)
+        return canvas.pcell("rsil", params)
+    params.update({"b": str(bends), "ps": device.params.get("ps", "0.18u")})
     return canvas.pcell(device.model, params)
+
+
+def rsil_meander(canvas, params):
+    """Bent rsil in the layers and head of the kit's straight rsil PCell.
+
+    The kit's rsil PCell has no bends, and a chain of its segments gives a
+    device and two nodes for each segment. Stripes are l long at a pitch of
+    w + ps, each bend a bar of width w across two stripes, as the rhigh PCell
+    draws them, so that the model's leff = (b + 1) l + (2 weff / kappa + ps) b
+    holds for the drawing.
+    """
+    key = ("rsil_meander", tuple(sorted(params.items())))
+    if key in canvas.pcells:
+        return canvas.pcells[key]
+    w, l, ps = (microns(params[k]) for k in ("w", "l", "ps"))
+    bends = int(params["b"])
+    stripes = bends + 1
+    pitch = w + ps
+    cell = canvas.layout.create_cell(f"rsil_b{bends}_{len(canvas.pcells)}")
+
+    def box(layer, x0, y0, x1, y1):
+        cell.shapes(canvas.layers[layer]).insert(pya.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+    body = []
+    for i in range(stripes):
+        body.append((i * pitch, 0.0, i * pitch + w, l))
+    for i in range(bends):
+        x = i * pitch
+        body.append((x, l, x + 2 * w + ps, l + w) if i % 2 == 0 else (x, -w, x + 2 * w + ps, 0.0))
+    for shape in body:
+        for layer in ("PolyRes", "RES", "HeatRes"):
+            box(layer, *shape)
+
+    # heads as in the PCell: 0.35 um of GatPoly, a contact bar and Metal1
+    last = (stripes - 1) * pitch
+    for x, top in ((0.0, False), (last, stripes % 2 == 1)):
+        y0, sign = (l, 1) if top else (0.0, -1)
+        box("GatPoly", x, y0, x + w, y0 + sign * 0.35)
+        box("Cont", x + 0.07, y0 + sign * 0.12, x + w - 0.07, y0 + sign * 0.28)
+        box("Metal1", x + 0.02, y0 + sign * 0.07, x + w - 0.02, y0 + sign * 0.33)
+        box("Metal1pin", x + 0.02, y0 + sign * 0.07, x + w - 0.02, y0 + sign * 0.33)
+    low = -w if bends > 1 else -0.35
+    high = l + w if bends else l + 0.35
+    box("EXTBlock", -0.18, low - 0.18, last + w + 0.18, high + 0.18)
+    canvas.pcells[key] = cell
+    return cell
 
 
 def res_terminals(canvas, cell):
@@ -415,8 +464,8 @@ def build_rows(canvas, devices):
         part = ordered[i * share:(i + 1) * share]
         if not part:
             continue
-        left = [part[0].same_size(["vss", "vss", "vss"]) for _ in range(RES_DUMMIES)]
-        right = [part[-1].same_size(["vss", "vss", "vss"]) for _ in range(RES_DUMMIES)]
+        left = [part[0].one_stripe(["vss", "vss", "vss"]) for _ in range(RES_DUMMIES)]
+        right = [part[-1].one_stripe(["vss", "vss", "vss"]) for _ in range(RES_DUMMIES)]
         for dummy in left + right:
             dummy.rotate = False
         string_rows.append(Row("string", left + part + right))
