@@ -71,6 +71,9 @@ save v(xtop.cco_clk) v(clk_ref) v(vdd) v(valid)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 0.25n 196u
 
+* solver statistics for the CPU table
+rusage equations tranpoints accept rejected trantime
+
 * codes read at 39 us and 195.5 us
 let half = 0
 meas tran half find v(vdd) at=39u
