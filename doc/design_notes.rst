@@ -1331,7 +1331,7 @@ kit's PCells into ``build/layout/ribit_core.gds``. The script reads every
 device, its size and its nets from the instance lines of
 ``circuits/ribit_core.sp`` and its three blocks, so a new unit size or count
 needs no edit of the script. Rows are stacked from the bottom: the resistor
-string (folded into two rows), the trim switches, the ring's switches, the
+string (one row), the trim switches, the ring's switches, the
 NMOS group and the PMOS group. Every MOS column carries its own ntap1 or
 ptap1. Source, drain and tie go up to Metal2 tracks above their row and the
 gate goes down to tracks below it. A net that leaves its row runs on a
@@ -1341,10 +1341,10 @@ labelled on its trunk.
 The matched groups are ordered by the drain of each unit, so that every
 current copy is centred on its own, with one dummy at each end. In the
 present design the PMOS group holds M1's eight units and the ring source's
-four, and the ring has no NMOS mirror. The resistor units alternate rhigh
-and rsil in chain order, with one dummy unit on each side of each row. Every
-rsil unit is drawn as five serial segments of 45.46 um. MIM capacitors are
-stacked over the rows beside the trunks of their nets.
+four, and the ring has no NMOS mirror. The string's devices alternate rhigh
+and rsil in chain order, with a dummy stripe at each end of the row. Each
+segment of the string is one bent rhigh and one bent rsil (Section 6.12).
+MIM capacitors are stacked over the rows beside the trunks of their nets.
 
 The script was run on three sets of netlists while the ring was being
 redesigned, with no edit for the change of sizes and counts: the first cut
@@ -1423,7 +1423,8 @@ extracted string holds five devices with their own end resistance where
 the schematic has one. I_S at tt fell from 4.991 uA to 4.949 uA and the
 relative slope from 1027 to 1000 ppm/K (isrc bench at tt, schematic against
 extracted). Linearity moved from 0.172 to 0.143 C at tt, from 0.503 to
-0.479 C at slow and from 0.455 to 0.490 C at fast.
+0.479 C at slow and from 0.455 to 0.490 C at fast. The bent devices of
+Section 6.12 have no such segments.
 
 6.8 Slow transients on the extracted core
 -----------------------------------------
@@ -1559,6 +1560,121 @@ The same faults were built side by side in the sign-off run of commit
 58990bb without this error. ``make layout`` now gives KLayout a temporary
 folder of its own under build/layout, and in the CI run of commit db158fd
 all three faults were built and caught.
+
+6.12 String as one bent device of each type a segment
+-----------------------------------------------------
+
+The string of 25 unit pairs, with every rsil unit in five segments, put 162
+resistor devices, 157 inner nodes and 1059 capacitors on those nodes into
+the extracted core (isrc bench at tt, commit 53b6980), and these were about
+half of the top bench's CPU time (Section 4.13). Each segment (the 18-step
+main string and the 4-, 2- and 1-step trim segments) is now one rhigh and
+one rsil, each bent into stripes. The kit's model takes l as the length of
+one stripe and adds each bend, leff = (b + 1) l + (2 weff / 1.85 + ps) b.
+Each length was solved in ngspice so that the device equals the segment's
+units in series at tt and 27 C (the units' end resistance is made up in the
+body). The match is exact at res_typ from 0 to 100 C and within +0.15% and
+-0.25% at the wcs and bcs corners, where the units' end resistance moves by
+its own share.
+
+The following table lists the devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - rhigh, w = 4 um, ps = 0.7 um
+     - rsil, w = 0.5 um, ps = 0.18 um
+     - Resistance at tt, 27 C
+   * - main, 18 steps
+     - l = 39.255 um, b = 5
+     - l = 44.485 um, b = 90
+     - 90.40 + 55.40 kohm
+   * - trim, 4 steps
+     - l = 26.4 um, b = 1
+     - l = 44.965 um, b = 19
+     - 20.09 + 12.31 kohm
+   * - trim, 2 steps
+     - l = 28.835 um, b = 0
+     - l = 44.935 um, b = 9
+     - 10.04 + 6.16 kohm
+   * - trim, 1 step
+     - l = 14.36 um, b = 0
+     - l = 44.875 um, b = 4
+     - 5.02 + 3.08 kohm
+
+The rhigh devices are the kit's PCell with the schematic's l, b and ps.
+At ps = 0.4 um its contact implants left pSD and EXTBlock notches of
+0.04 um (three pSD.b and three EXTB.b errors), and closer than 0.4 um it
+pushes the contacts out of the stripes, so the string uses ps = 0.7 um and
+odd b. The kit's rsil PCell has no bends, so the layout script draws the
+rsil meander itself in the PCell's layers and heads (PolyRes, RES and
+HeatRes over stripes and bends, EXTBlock 0.18 um around, a GatPoly head
+with a contact bar at each end). Magic alone reports a bent resistor with
+its whole path length and no b, which would simulate high, and the
+sign-off's extraction gives back l, b and ps as the schematic writes them,
+for the PCell's rhigh and for the drawn rsil alike. LVS matches, and the
+core's configuration passes DRC, LVS and its rows (``signoff run
+signoff/ribit_core.toml`` at commit 773fa9d).
+
+The string now fits in one row, and the core shrank from 198.19 x 144.49 um
+to 164.95 x 96.58 um (15,932 um²). The extracted core holds 10 string
+devices (two of them dummies), 7 inner string nodes and 78 capacitors on
+them, out of 142 in the core. The isrc bench on the extracted core
+(``signoff sim`` at commit 53b6980 and 773fa9d) gives the following
+figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, units
+     - tt, bent
+     - slow, units
+     - slow, bent
+     - fast, units
+     - fast, bent
+   * - linearity (C)
+     - 0.143
+     - 0.172
+     - 0.479
+     - 0.504
+     - 0.490
+     - 0.457
+   * - worst trim step error (%)
+     - 7.66
+     - 7.70
+     - 7.28
+     - 7.42
+     - 9.29
+     - 9.21
+   * - worst trim step error, six seeds (%)
+     - 11.1
+     - 15.1
+     - 12.1
+     - 15.6
+     - 11.6
+     - 15.1
+   * - I_S (uA)
+     - 4.949
+     - 4.991
+     - 3.526
+     - 3.545
+     - 7.284
+     - 7.390
+   * - slope (ppm/K)
+     - 1000
+     - 1027
+     - 1240
+     - 1264
+     - 722
+     - 752
+
+The extracted figures now equal the schematic's of Section 6.7, because the
+rsil segments' extra end resistance is gone. Each segment is one mismatch
+draw where it was the sum of its units' draws, which widens the spread of
+the trim step over the seeds. The isrc bench's CPU time fell from about 70
+to 6 s at each corner.
 
 7. Count noise estimate
 =======================

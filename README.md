@@ -43,7 +43,7 @@ The blocks and their source files are listed in the following table.
 
 | Block      | Source                   | Contents |
 |------------|--------------------------|----------|
-| ribit_isrc | circuits/ribit_isrc.sp   | 25 steps of one rhigh (4u/14.36u) and one rsil (0.5u/227.3u) unit, diode PMOS M1 of eight 5u/0.5u units, three NMOS trim switches across 4, 2 and 1 steps |
+| ribit_isrc | circuits/ribit_isrc.sp   | string of 25 steps, 62% rhigh and 38% rsil, as one bent rhigh and one bent rsil in each of its 18-step main segment and 4-, 2- and 1-step trim segments, diode PMOS M1 of eight 5u/0.5u units, three NMOS trim switches across the trim segments |
 | ribit_bias | circuits/ribit_bias.sp   | 0.22 pF MIM decoupling on VBIASP |
 | ribit_cco  | circuits/ribit_cco.sp    | four M1 units as a shared current source at I_S/2, three inverters (PMOS 4.8u, NMOS 2.4u, L = 0.13u) on that rail |
 | ribit_buf  | circuits/ribit_buf.sp    | ratioed first stage for the ring's 0 to 0.5 V swing, then two inverters |
@@ -56,10 +56,10 @@ level above joins to vdd. It is there so that the branch current can be
 measured on the extracted core, and the isrc and supply benches feed it from
 a source of its own.
 
-The drawn core is 198 × 144 um (28,636 um², as `make layout` prints it at
-commit 58990bb), and is shown in the following picture
+The drawn core is 165 × 97 um (15,932 um², as `make layout` prints it at
+commit 773fa9d), and is shown in the following picture
 (doc/ribit_core_layout.png, made by layout/ribit_core_png.py from the GDS
-that `make layout` writes). The rsil serpentines are most of its area.
+that `make layout` writes). The rsil meanders are most of its area.
 
 ![Core layout](doc/ribit_core_layout.png)
 
