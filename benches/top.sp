@@ -66,6 +66,7 @@ set num_threads=1
 * KLU, because the extracted core couples the rsil segments through many
 * small capacitors, which the default solver took fourteen times longer on.
 option method=gear klu
+set xtrtol=7
 save v(xtop.cco_clk) v(clk_ref) v(vdd) v(valid)
 + v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
