@@ -51,7 +51,7 @@ def convert(workdir, header, netlist):
         spice.run(deck, workdir, "convert")
         codes = top_measure.read_figures(workdir / "convert_code.txt", ("coarse_code", "coarse_valid"))
         if codes["coarse_valid"] != 1:
-            raise BenchError("valid is low at 39 us, so no coarse code was read")
+            raise BenchError("valid is low at 35.4 us, so no coarse code was read")
         code = top_measure.as_code(codes["coarse_code"], "coarse_code")
         plot = rawfile.read(workdir / "convert.raw")
         time = np.real(plot["time"])

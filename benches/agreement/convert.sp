@@ -16,7 +16,7 @@
 * The timeline is the top bench's up to its coarse code: rst_n rises at
 * 4 us, two quick clk_ref pulses take the reset synchroniser through, and
 * the coarse window runs from 4.6 to 24.6 us at 50 kHz. The code appears
-* at 34.6 us and is read at 39 us.
+* at 34.6 us and is read at 35.4 us.
 vsupply  source 0  pwl(0 0 1u {vdd})
 rsupply  source vdd 1
 
@@ -52,25 +52,25 @@ option method=gear klu
 save v(xtop.cco_clk) v(clk_ref) v(vdd) v(valid)
 + v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 0.25n 39u
+tran 0.25n 35.5u
 
 let half = 0
-meas tran half find v(vdd) at=39u
+meas tran half find v(vdd) at=35.4u
 let half = half / 2
 let coarse_code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let level = -1
-  meas tran level find v(code$bit) at=39u
+  meas tran level find v(code$bit) at=35.4u
   if level lt 0
-    echo "error: code$bit not measured at 39 us"
+    echo "error: code$bit not measured at 35.4 us"
     quit 1
   end
   let coarse_code = coarse_code + (level gt half) * weight
   let weight = weight * 2
 end
 let coarse_valid = -1
-meas tran coarse_valid find v(valid) at=39u
+meas tran coarse_valid find v(valid) at=35.4u
 let coarse_valid = coarse_valid gt half
 
 print coarse_code coarse_valid > convert_code.txt
