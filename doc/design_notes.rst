@@ -1137,6 +1137,27 @@ nets keep their names, so the power bench still probes
 short ngspice run with the kit's cells at tt, where code, valid and the
 first counter stage stayed low in reset (outside CI).
 
+4.15 No reset synchroniser on cco_clk
+-------------------------------------
+
+The cco_clk domain had a two-flop reset synchroniser of its own, which let
+the gates open only once the first window had started. Its two
+sg13g2_dfrbpq_1 took a clock edge every cco_clk cycle for as long as the
+sensor ran, although they change state only once after reset, and a
+holding flip-flop spends about 0.03 pJ a cycle by the kit's typical
+Liberty. The synchroniser is gone. Reset now sets the phase bit to 1 in the
+clk_ref domain and in both flops of the phase synchroniser, so counter b
+takes the edges before the first window while it is still held cleared by
+the reset of the clk_ref domain. The first boundary turns the phase to 0
+through the same two-flop handover as every later boundary, and counter b,
+which may hold a few edges from before that boundary, is cleared at the
+read edge that follows it like a counter that has been read. The Icarus
+bench passed, with its first results after reset and after a second reset
+(``signoff sim signoff/ribit.toml logic`` at commit 19ba967), and the flow
+bench gave 4.436 ns of setup slack, 0.116 ns of hold slack and no route
+violation (the same command for the flow bench, same commit). The power
+bench's cell netlist holds 208 cells.
+
 5. Sensing current, second cut
 ==============================
 
