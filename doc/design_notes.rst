@@ -2304,3 +2304,299 @@ counters, by up to 2.82 ns (stage 13, fast corner). Each ripple clock is
 now defined on the stage's own clock pin, where its latency is traced from
 the previous stage's clock pin through the flip-flop and the inverter, and
 the inverter's output is data for the toggle and the read.
+
+11. Starved ring and re-biased mirror, first cut
+================================================
+
+The bias that makes both VBIASN and VBIASP from M1's gate, and the ring of
+three current-starved stages with restoring pairs that the plan revises
+(plan, Section 4), were designed as schematics and characterised outside
+the core. They are not in the core yet. The core, the benches and every
+figure of the sign-off still hold the shared-rail ring of Section 3.9.
+This section records the candidates, their figures and what stops them.
+All figures here are schematic runs of hand-run decks in ngspice 45,
+outside CI, and a figure that came through ``signoff sim`` says so.
+
+11.1 Circuits tried
+-------------------
+
+Each stage holds a PMOS starving device of four units on VBIASP, a PMOS
+switch, an NMOS switch and an NMOS starving device of four units on
+VBIASN, with a MIM load and an NMOS gate capacitor on the load node. A
+restoring pair of two small inverters follows each load and drives the next
+stage's switches, so the loop holds nine inversions. The bias copies I_S
+from M1's gate through M2 (M1's units) into the NMOS diode M3, and out of
+the PMOS diode M4 through M5. M3 and M5 are the ring's NMOS unit and M4 its
+PMOS unit. The sizes of the best ring, candidate c08, are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - PMOS starving unit
+     - 0.25/1 um, four a stage
+     - gm/ID 6.2 /V at I_S/4; small gate area (Section 11.3)
+   * - NMOS starving unit
+     - 0.15/2 um, four a stage
+     - gm/ID 6.1 /V at I_S/4
+   * - switches
+     - PMOS 0.5/0.13 um, NMOS 0.3/0.13 um
+     - under 50 mV of drop at I_S
+   * - load
+     - MIM 1.85 x 1.85 um (5.1 fF) and NMOS gate 0.75/0.75 um
+     - about 100 MHz at tt and 0 C
+   * - restoring pair
+     - two inverters of PMOS 0.3/0.13 um and NMOS 0.15/0.13 um
+     - small, against crowbar current on the slow ramp
+   * - buffer
+     - inverters 0.3/0.15 um, then 1.2/0.6 um, all at 0.13 um
+     - full swing from one restored node into 21 fF of clock pins
+
+The NMOS gate capacitor takes charge only above its threshold, so a full
+swing's charge grows faster than VDD. That steepens the ring's own supply
+coefficient against the restoring pairs, whose delay falls as VDD rises.
+
+11.2 Ring at a fixed current
+----------------------------
+
+The ring bench (bias diodes fed I_S/4 by bench sources, the corner's own
+I_S at 27 C and 1.2 V, 0.3 us supply ramp, 0.1 ns step, measured from 0.6
+to 1.8 us) gave the following figures for c08 (``signoff sim`` of the ring
+bench on the candidate's netlists). Bow is the largest deviation of f from
+the line through its 20 and 80 C values, k_R is d(ln f)/dVDD at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Plan's target
+   * - f at 0 and 100 C (MHz)
+     - 99.97, 103.97
+     - 74.20, 79.59
+     - 133.03, 136.96
+     - 100, 70 and 162 at 0 C
+   * - bow
+     - -0.029%
+     - -0.087%
+     - +0.012%
+     - 0.05, 0.062 and 0.036%
+   * - own slope (ppm/K)
+     - +392
+     - +704
+     - +290
+     - -50 or above
+   * - k_R (/V)
+     - -0.485
+     - -0.241
+     - -0.623
+     - -0.63 at tt, -0.77 at fast
+   * - ring and restoring pairs at 27 C
+     - 8.82 uW
+     - 5.77 uW
+     - 14.46 uW
+     - about 8 uW at tt
+   * - worst halves difference
+     - 0.0008%
+     - 0.0010%
+     - 0.0018%
+     - 0.01%
+
+Halving the step to 0.05 ns moved every frequency at tt by at most
+0.0026%. The restoring pairs take 12 to 16% of the period and their delay
+falls as VDD rises, which gives about +0.3 /V of the ring's k_R, and the
+load steps by +39 to +75 mV at switch-on, growing by about 10 mV over
+60 K. Slow misses its bow and k_R and fast misses the frequency window.
+The bow takes both signs over the corners, so no change that moves every
+corner alike (the gate capacitor's size) closes slow and fast together.
+
+Four earlier screens at tt are listed in the following table. c04 has no
+gate capacitor and a 2.7 um MIM, c05 doubles its restoring inverters, c06
+and c07 add a gate capacitor of 0.75 and 1 um and shrink the MIM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - f at 20 C
+     - Bow at 50 C
+     - Own slope
+     - k_R
+   * - c04
+     - 101.1 MHz
+     - -0.048%
+     - +527 ppm/K
+     - -0.397 /V
+   * - c05
+     - 95.1 MHz
+     - -0.033%
+     - +513 ppm/K
+     - -0.409 /V
+   * - c06
+     - 94.5 MHz
+     - +0.014%
+     - +370 ppm/K
+     - -0.495 /V
+   * - c07
+     - 84.4 MHz
+     - +0.049%
+     - +258 ppm/K
+     - -0.564 /V
+
+Doubling the restoring inverters left their share of the period at 16% and
+cost 1 uA of crowbar current, because the first inverter's lag on the slow
+ramp does not change when both inverters scale.
+
+11.3 Gate area of the starving units
+------------------------------------
+
+A starving unit falls into triode while its switch is off, and its channel
+charge steps the load when the switch closes. With four times c08's gate
+area at the same W/L (PMOS 0.5/2 um, NMOS 0.3/4 um, candidate c10) the
+loads no longer reached the rails and f followed the devices' charge: 207.8,
+261.7 and 362.8 MHz at 20, 50 and 80 C, +9290 ppm/K, a bow of -8.3% and a
+k_R of -0.14 /V. Units of 0.5/2 um and 0.3/3 um with an NMOS cascode
+(c02, c03) ran at 261 and 180 MHz with loads swinging 0.2 to 1.0 V. The
+starving devices of this topology can't carry more gate area than c08's.
+
+11.4 Bias and its copies
+------------------------
+
+The ratio bench holds one stage's load at half the supply with its input
+low (up current) or high (down current) and compares both with I_S over 0
+to 100 C and at 1.14, 1.2 and 1.26 V. With M3, M4 and M5 made of two of
+c08's units and M2 of four of M1's (I_S/2 in each branch), it gave the
+following figures (``signoff sim`` of the ratio bench on the schematics,
+mismatch over six fixed seeds at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - M5 plain, tt
+     - M5 cascoded, tt
+     - M5 cascoded, slow
+     - Plan's target
+   * - up and down mismatch
+     - 0.32%
+     - 2.22%
+     - 2.43%
+     - 3%
+   * - worst drift over 0 to 100 C
+     - 0.30%
+     - 0.94%
+     - 1.12%
+     - 0.2%
+   * - copies' supply coefficient
+     - 0.146 /V
+     - 0.101 /V
+     - 0.120 /V
+     - 0.03 /V
+   * - worst drift, six seeds
+     - 1.76%
+     - 2.51%
+     - 3.03%
+     - the project's row ring_ratio_drift_mismatch, 1%
+   * - up ratio over six seeds
+     - 0.88 to 1.12
+     - 0.92 to 1.07
+     - 0.88 to 1.06
+     -
+
+M5's drain sits at VDD - VSG4 and follows the supply one for one, and the
+kit's NMOS gains 7.7 to 15% of current a volt between 0.5 and 0.7 V of
+drain voltage even at L = 16 to 32 um, so an uncascoded M5 alone adds
+about 0.15 /V. The cascode (2/0.5 um, its gate from an NMOS diode of an
+eighth of the unit's W/L fed by one of M1's units) leaves M5 too little
+drain voltage at slow and moves the up current by 1% over temperature. The
+units of 0.3 to 0.5 um² mismatch by 3 to 9% (one sigma of the up ratio).
+With the bias made of larger self-cascoded pairs (NMOS 2/16 um under
+16/2 um, PMOS 4/8 um under 16/2 um, I_S/4 a branch) the copies met the
+plan's targets at tt and slow (up and down drift 0.07 to 0.08%, supply
+coefficient 0.020 to 0.022 /V, mismatch 0.03 to 0.11%), and drifted by
+0.25% at fast; but those pairs are not the ring's units, whose area is held
+by Section 11.3.
+
+11.5 Noise
+----------
+
+The count noise was estimated by .noise of the sensing branch, the bias and
+six held stages (three charging and three discharging, loads at half the
+supply, the output the mean of their currents), weighted through the coarse
+window from 1 Hz as in Section 7. The window-weighted noise of f at tt, with
+M1 of eight 80/8 um units (W/L kept at 10), c08's stage, and M3, M4 and M5
+made of k units of c08's units scaled in area by a at the same W/L, is
+listed in the following table (hand runs at tt; the largest shares in
+brackets, ppm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - a, k
+     - Bias current a branch
+     - Noise of f
+     - Largest shares
+   * - 1, 1
+     - I_S/4
+     - 867 ppm
+     - M4 607, M3 513, M5 260, PMOS starving 181
+   * - 1, 4
+     - I_S
+     - 468 ppm
+     - M4 304, M3 256, PMOS starving 181
+   * - 16, 1
+     - I_S/4
+     - 255 ppm
+     - M3 148, M4 143, M2 109, M5 75
+   * - 16, 4
+     - I_S
+     - 142 ppm
+     - M3 74, M4 71, M2 55, M1 52
+   * - 64, 4
+     - I_S
+     - 100 ppm
+     - M2 55, M1 53, M3 41, M4 37
+
+The plan's allowance is 105, 130 and 76 ppm at tt, slow and fast. At a =
+16 and k = 4 the same decks gave 167 ppm at slow and 118 ppm at fast. Two
+floors stand out. M2 copies I_S/4 in weak inversion, so its white noise
+is close to the shot noise of that current over the window, about 80 ppm,
+and only a larger bias current lowers it. M3, M4 and M5 are single units of
+the ring's, and their flicker noise reaches every stage at once. c08's own
+starving devices alone give 181 and 77 ppm, and Section 11.3 bars larger
+ones. No candidate meets both the noise allowance and the ring's bow.
+
+11.6 Drawn core
+---------------
+
+The layout script, extended to follow subcircuits and to group devices by
+gate net (M1, M2 and the cascode bias's unit on VG1; M4 and the PMOS
+starving units on VBIASP; M3, M5 and the NMOS starving units on VBIASN),
+drew the candidate core with zero DRC errors and an LVS match (outside the
+project's tree). It measured 170.23 x 277.59 um (0.0473 mm²), most of it
+the thirteen 80/8 um units on VG1, and its ring loads carried 8.1, 8.8 and
+9.5 fF of wiring, about as much as the stage's own load. The isrc bench
+with eight extracted cores found no operating point at any corner, while
+one extracted core alone converged at every trim code; the cause was not
+found.
+
+11.7 What stops the change
+--------------------------
+
+The candidate misses binding and own rows that the landed core meets: the
+copies' supply coefficient (0.10 to 0.15 /V) with c08's k_R at slow would
+take the supply row past 0.5 C/mV, the tiny units' mismatch breaks the
+ratio drift row over the seeds (1.8 to 3.0% against 1%), and the fast
+corner runs at 133 MHz against the 162 MHz of the frequency window. Its
+noise (255 ppm and more with I_S/4 branches) would not lower the coarse
+error either. The change therefore stays out of the core. The next attempt
+needs a stage whose starving devices keep their gate area out of the
+switched node (a cascode held in saturation, or starving devices steered
+rather than switched, within the power row), a bias of more current or
+more area than the ring's unit allows today, and a ring with a smaller
+spread of bow over the corners.
