@@ -2514,7 +2514,8 @@ drain voltage even at L = 16 to 32 um, so an uncascoded M5 alone adds
 about 0.15 /V. The cascode (2/0.5 um, its gate from an NMOS diode of an
 eighth of the unit's W/L fed by one of M1's units) leaves M5 too little
 drain voltage at slow and moves the up current by 1% over temperature. The
-units of 0.3 to 0.5 um² mismatch by 3 to 9% (one sigma of the up ratio).
+units of 0.25 and 0.3 um² give the up ratio a sigma of 5 to 9% over the
+seeds.
 With the bias made of larger self-cascoded pairs (NMOS 2/16 um under
 16/2 um, PMOS 4/8 um under 16/2 um, I_S/4 a branch) the copies met the
 plan's targets at tt and slow (up and down drift 0.07 to 0.08%, supply
@@ -2588,9 +2589,11 @@ found.
 11.7 What stops the change
 --------------------------
 
-The candidate misses binding and own rows that the landed core meets: the
-copies' supply coefficient (0.10 to 0.15 /V) with c08's k_R at slow would
-take the supply row past 0.5 C/mV, the tiny units' mismatch breaks the
+The candidate misses own rows that the landed core meets and leaves no
+margin on a binding one. The supply sensitivity estimated from the figures
+above, (1.13 /V of the source + k_R + half the copies' coefficient) over
+I's slope plus the ring's, is 0.50 C/mV at tt and 0.49 C/mV at slow
+(estimates, not runs) against the row's 0.5. The tiny units' mismatch breaks the
 ratio drift row over the seeds (1.8 to 3.0% against 1%), and the fast
 corner runs at 133 MHz against the 162 MHz of the frequency window. Its
 noise (255 ppm and more with I_S/4 branches) would not lower the coarse
