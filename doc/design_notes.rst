@@ -2407,8 +2407,11 @@ the line through its 20 and 80 C values, k_R is d(ln f)/dVDD at 27 C.
      - 0.0018%
      - 0.01%
 
-Halving the step to 0.05 ns moved every frequency at tt by at most
-0.0026%. The restoring pairs take 12 to 16% of the period and their delay
+Halving the step to 0.05 ns moved every frequency by at most 0.0026% at
+tt and 0.0044% at slow; the fast corner's step study was not run. With
+the default chgtol of 1e-14 C, about a whole swing of a load, the time step
+never followed the ring's charge and the period moved by up to 0.14% with
+the step, so the ring runs took chgtol = 1e-17 C and reltol = 1e-4. The restoring pairs take 12 to 16% of the period and their delay
 falls as VDD rises, which gives about +0.3 /V of the ring's k_R, and the
 load steps by +39 to +75 mV at switch-on, growing by about 10 mV over
 60 K. Slow misses its bow and k_R and fast misses the frequency window.
