@@ -11,8 +11,9 @@ Ribit design review
 
 The plan was read by reviewers who had no part in it, and each finding below
 came with a failing case. A second read of the plan added S1 to S3, and a
-review of the first cut added C1 to C9, and a review of the model bench
-added D1. Every finding is listed with its
+review of the first cut added C1 to C9, a review of the model bench
+added D1, and a review of the drawn core added E1 to E9, with F1 to F5
+from a review of the revised ring plan. Every finding is listed with its
 severity, the fix taken and the test or run that covers it. Where the
 covering part is not built yet, the row says so and the part is on the
 pending list in ``signoff/pending``.
@@ -225,6 +226,118 @@ pending list in ``signoff/pending``.
        of CPU for the 21 runs at commit 251f1eb, same figures (design
        notes, Section 9.2); the ring-source fault at slow settles in the
        2 us run and fails ``coarse_resolution`` at 1.155 C/LSB (Section 9.4).
+   * - E1
+     - The model bench's coarse error is 4.99, 4.95 and 5.24 C at tt, slow
+       and fast (4.78 to 5.34 C over six seeds) against 2.0 C; 3.55 to
+       4.07 C of it is the bow that the trim leaves in f(T), and 1.17 to
+       1.40 C is count noise at three sigma.
+     - serious
+     - Open. A ring whose period goes as three times C VDD over I was
+       designed outside the core (design notes, Section 11); it bows by
+       -0.029, -0.087 and +0.012% at a fixed current, but its starving
+       units can't carry the gate area that the noise needs, and it is not
+       in the core.
+     - Rows ``coarse_error``, ``coarse_error_mismatch`` and ``trim_error``
+       stay in ``signoff/pending``; the ring bench figures of candidate c08
+       (design notes, Section 11.2).
+   * - E2
+     - ribit_bias makes no VBIASN, and ribit_cco is one PMOS source on a
+       shared rail with three plain inverters.
+     - serious
+     - Open. A mirror of M2, M3, M4 and M5 and a three-stage starved ring
+       with restoring pairs were designed and characterised outside the
+       core (design notes, Sections 11.1 to 11.4); the copies' supply
+       coefficient (0.10 to 0.15 /V), the units' mismatch and the noise
+       keep them out.
+     - Pending rows ``ribit_bias`` and ``ribit_cco``; ratio bench figures
+       of the candidate (design notes, Section 11.4).
+   * - E3
+     - CI's benches took about 340 CPU minutes, 232 of them in the top
+       bench, so a machine of 2 cores would run past CI's 120 minutes.
+     - serious
+     - The string is one bent rhigh and one bent rsil a segment (design
+       notes, Section 6.12): the extracted core's string fell from 162
+       devices and 1059 capacitors to 10 and 78, and an 18 us copy of the
+       top deck at tt from 10.2 to 4.2 s of CPU a simulated us. The
+       agreement bench's whole-circuit run ends at 35.5 us instead of 39.
+     - Section 2 of this review; pending row ``ci_time``.
+   * - E4
+     - The window-weighted noise of f is 687, 776 and 581 ppm, 98% of it
+       flicker noise of M1 and the ring's source units.
+     - serious
+     - Open. .noise of candidate bias and ring circuits (design notes,
+       Section 11.5) shows two floors: the shot noise of an I_S/4 copy in
+       weak inversion (about 80 ppm) and the flicker noise of the ring's
+       small starving units (181 and 77 ppm for c08's).
+     - Rows ``coarse_error`` and ``coarse_error_mismatch`` (noise share
+       printed by the model bench as ``coarse_noise_reading_c`` and
+       ``coarse_noise_trim_c``).
+   * - E5
+     - The model predicts only the nominal trim code.
+     - minor
+     - Open, not started.
+     - None yet.
+   * - E6
+     - The layout script is a general placer and router of 655 lines.
+     - serious for the plan
+     - Open. The script was extended to draw the candidate core (design
+       notes, Section 11.6), outside the project's tree; the short
+       floorplan script is not written.
+     - None yet.
+   * - E7
+     - ribit/model.py and ribit/model_bench.py import each other.
+     - minor
+     - Open, not started.
+     - None yet.
+   * - E8
+     - ribit_buf's first stage is ratioed.
+     - minor
+     - Open. The ratioed stage is needed while the ring swings 0 to 0.5 V;
+       the candidate ring of design notes, Section 11 drives a full-swing
+       inverter chain.
+     - Pending row ``ribit_cco``.
+   * - E9
+     - The logic drew 0.265 pJ a cco_clk cycle (18.2 uW at 68.6 MHz).
+     - minor
+     - The cco_clk domain has no reset synchroniser of its own: reset sets
+       the phase bit on both sides, and the first window opens through the
+       phase handover (design notes, Section 4.15). Two flip-flops fewer
+       take cco_clk.
+     - Icarus bench and flow bench at commit 19ba967; the power bench's
+       logic figure in ``.ci/run``.
+   * - F1
+     - With a ring slope of its own below -129 ppm/K no frequency window
+       exists.
+     - serious
+     - Open with E2. The candidate ring's own slope is +290 to +704 ppm/K.
+     - Design notes, Section 11.2.
+   * - F2
+     - The error budget left out the trim points' noise.
+     - serious
+     - The model already carried the trim codes' noise with the trim line's
+       weights; the model bench now prints the reading's and the trim
+       codes' shares at the noisiest temperature.
+     - ``tests/test_model.py`` (a known split of reading and trim noise);
+       model bench figures ``coarse_noise_reading_c`` and
+       ``coarse_noise_trim_c``.
+   * - F3
+     - An uncascoded M2 or M5 adds 0.11 to 0.16 /V to the supply
+       coefficient.
+     - serious
+     - Open with E2. On the candidate bias an uncascoded M5 added 0.146 /V
+       and a cascode 0.101 /V (design notes, Section 11.4).
+     - None in the core yet.
+   * - F4
+     - The power budget did not close, and steering breaks it.
+     - serious
+     - Open with E2; no steered ring was tried. The candidate ring and its
+       restoring pairs drew 8.82 uW at tt.
+     - Row ``power`` on the landed core.
+   * - F5
+     - The top bench does not fit its CPU budget.
+     - serious
+     - As E3; the top bench also takes trtol 7 for the XSPICE devices.
+     - Section 2 of this review.
 
 2. Bench CPU time
 =================
