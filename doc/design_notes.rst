@@ -1158,6 +1158,58 @@ bench gave 4.436 ns of setup slack, 0.116 ns of hold slack and no route
 violation (the same command for the flow bench, same commit). The power
 bench's cell netlist holds 208 cells.
 
+4.16 Time reversal after the string change
+------------------------------------------
+
+With the string as one bent device a segment (Section 6.12), the top bench
+at tt and 0 C printed "time reversal (3.4600517e-05->3.460051197e-05) in
+Icarus Shim VPI", a step back of 5 ps at the clk_ref edge of 34.6 us
+against the shim's tick of 1 ps, and the sign-off voided the run
+(``signoff sim signoff/ribit.toml top`` at commit 5e226d6, gear
+integration). ngspice went on to the end, and the counts read from that
+run by ``ribit.top_measure`` outside the sign-off had no error. Each run is
+deterministic: the duplicate runs at slow and fast were equal point for
+point. ngspice lowers trtol to 1 whenever an XSPICE device is present, and
+``set xtrtol=7`` gives the step back. With it the same deck at tt and 0 C
+passed, and the top runs that were compared gave the figures in the
+following table (default at commit 5e226d6, trtol 7 at commit 32f599a).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Coarse and fine codes, default
+     - Coarse and fine codes, trtol 7
+     - Count error
+     - CPU of the transient, default and trtol 7
+   * - tt, 27 C
+     - 1383, 11061
+     - 1383, 11061
+     - 0 and 0
+     - 806 s, 652 s
+   * - tt, 0 C
+     - voided (1296, 10370 read outside the sign-off)
+     - 1297, 10370
+     - 0 and 0
+     - 780 s, 655 s
+   * - slow, 0 C
+     - 864, 6908
+     - 864, 6909
+     - 0 and 0
+     - 613 s, 501 s
+   * - fast, 100 C
+     - 2525, 20200
+     - 2522, 20181
+     - 0 and 0
+     - 1215 s, 1179 s
+
+The count errors are unchanged. The codes differ by up to 0.1% at fast,
+where the ring ran at 126.10 MHz with trtol 7 and 126.25 MHz by default, so
+the step moves the simulated frequency by that much; the top bench's rows
+judge the count error and the code's share of full scale, which that does
+not move. The runs at tt and 100 C, slow and 100 C and fast and 0 C were
+not compared outside CI.
+
 5. Sensing current, second cut
 ==============================
 

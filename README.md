@@ -104,6 +104,18 @@ The figures below come from the following runs of the same design.
 The circuits and the layout script are the same in all four. The CI run of
 commit 92bb70d gave the same figures as run X for every row.
 
+Since those runs the resistor string has been redrawn as one bent rhigh and
+one bent rsil a segment (design notes, Section 6.12). Its extracted figures
+now equal the schematic's: linearity 0.172, 0.504 and 0.457 C and I_S
+4.991, 3.545 and 7.390 uA at tt, slow and fast (isrc bench, `signoff sim`
+at commit 773fa9d). The whole circuit at commit 5e226d6 (`signoff sim
+signoff/ribit.toml top` at every corner, 0 and 100 C, outside CI) counted
+every window without error, with coarse codes of 21.1 to 61.6% of full
+scale; its run at tt and 0 C was voided by a time reversal in the Icarus
+shim, and the top bench now runs with the XSPICE devices' trtol at 7
+(design notes, Section 4.16). The other rows of the table were not run
+again on the new string before the CI run of this commit.
+
 Each cell gives the extracted figure first and the schematic figure after
 the slash. The corners are those of the locked limits: tt (1.2 V), slow (ss
 MOS, wcs passives, 1.14 V) and fast (ff MOS, bcs passives, 1.26 V). The
@@ -215,18 +227,15 @@ prints that file. The open items are the following.
 - The stretch rows on supply sensitivity (0.3 C/mV, run X: 0.348 to
   0.396 C/mV) and on the fine error (1.0 C, runs M: 4.78 to 5.07 C) are
   missed at every corner. They gate nothing.
-- CI misses its time aims. `.ci/run` took 51 minutes on 8 cores (run X), and
-  60 in the CI run of commit db158fd with the same circuits and benches,
-  against the specification's aim of 30 and the plan's estimate of 40, and
-  its bench runs add up to about 290 minutes of CPU time, against the plan's
-  225, so a machine of 2 cores would run past CI's limit of 120 minutes.
-  With the model, agreement and flow benches, `.ci/run` took 65 minutes in
-  the CI run of commit c7024f8, 69 (4168 s) in that of commit bd5d406 and
-  54 (3233 s) in that of commit e5b14f3, with the same circuits and
-  benches, and the benches about 340 CPU minutes. The top bench's seven
-  runs take 232 of those minutes. The kit's resistor models and the logic's
-  input bridge take most of their time (design notes, Section 4.13; design
-  review, Section 2).
+- CI misses its time aim of 30 minutes on 8 cores. Before the string was
+  redrawn, `.ci/run` took 51 to 75 minutes on 8 cores (run X and the CI runs
+  of commits db158fd, c7024f8, bd5d406, e5b14f3 and 53b6980) and its benches
+  about 340 CPU minutes, 232 of them in the top bench's seven runs. With
+  one bent device of each type a segment, an 18 us copy of the top deck at
+  tt took 4.2 s of CPU a simulated us instead of 10.2, and 3.1 s with the
+  XSPICE devices' trtol at 7. The top runs then took 501 to 1179 s of CPU
+  each, and the other benches about 41 CPU minutes at tt, 29 of them in the
+  power bench (design review, Section 2).
 
 ## 5. Use
 
@@ -244,8 +253,8 @@ the following table.
 
 | Command                  | Action | Time |
 |--------------------------|--------|------|
-| `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | about 35 minutes at tt and 50 at fast, with three cores free (run X: 29 to 33 minutes for each tt run, 42 and 49 for the fast runs) |
-| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 51 minutes on 8 cores (run X) and 60 in the CI run of commit db158fd, about 290 CPU minutes (run X); with the model, agreement and flow benches, 65 minutes on 8 cores in the CI run of commit c7024f8, 69 in that of bd5d406, 54 in that of e5b14f3, and about 340 CPU minutes (row ci_time of signoff/pending) |
+| `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | about 11 to 15 minutes of CPU for each tt run and 20 for each fast run (top runs at commit 32f599a, design review, Section 2) |
+| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 51 to 75 minutes on 8 cores before the string was redrawn (row ci_time of signoff/pending); the CI run of this commit is not in this file, because this commit is the one it ran |
 
 `python -m ribit.model --range fine --trim 20,80` prints the code, the
 error with its noise share, and the resolution at every degree from 0 to
