@@ -421,3 +421,57 @@ the extracted core, and from the logic's input bridge, which adds a third of
 the time points; the step cap and the tolerances gave at most 10% back
 (design notes, Section 4.13). In run X the fault phase took 27 s, and the
 core's configuration 29 s by the times that its checks printed.
+
+With the string as one bent device of each type a segment and the XSPICE
+devices' trtol at 7, each bench was run once more with ``signoff sim``
+outside CI, one ngspice run at a time, and its CPU time taken by
+``/usr/bin/time`` (short benches at commit 649221e, at tt with their
+default samples) or from the transient's own CPU figure (top runs at
+commit 32f599a). The figures are listed in the following table. They are
+not from a CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs measured
+     - CPU time
+   * - top
+     - tt at 27 and 0 C, slow at 0 C, fast at 100 C
+     - 652, 655, 501 and 1179 s; tt at 100 C 857 s; by default (trtol 1)
+       806, 780, 613 and 1215 s
+   * - power
+     - tt
+     - 1754 s
+   * - agreement
+     - tt
+     - 205 s; 172 s with its whole-circuit run ending at 35.5 us
+       (commit 8349334, the same command)
+   * - supply
+     - tt
+     - 181 s
+   * - model
+     - tt and six seeds
+     - 125 s
+   * - ring
+     - tt
+     - 115 s
+   * - startup
+     - tt
+     - 67 s
+   * - isrc
+     - tt and six seeds
+     - 7 s
+   * - ratio
+     - tt and six seeds
+     - 4 s
+
+The short benches take 41 CPU minutes at tt, 29 of them in the power bench,
+which runs at tt alone. With the other corners of the short benches taken
+at their tt figure and the top runs not measured taken at the nearest
+measured one, the benches add up to about 155 CPU minutes, and the flow
+bench, the planted faults and the core's configuration add a few minutes,
+against the plan's budget of 180; this is an estimate, not a measured
+total. The
+power bench alone is three times the plan's 10 minutes for isrc, power,
+flow and logic together.
