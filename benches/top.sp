@@ -68,8 +68,8 @@ set num_threads=1
 option method=gear klu
 * ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is
 * present. At 1 the run at tt and 0 C met a time reversal in the Icarus
-* shim and the runs took 3 to 24% more CPU; at 7 the count errors were
-* unchanged at the runs compared.
+* shim and the runs took up to 24% more CPU; at 7 the count errors were
+* unchanged at every corner.
 set xtrtol=7
 save v(xtop.cco_clk) v(clk_ref) v(vdd) v(valid)
 + v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)

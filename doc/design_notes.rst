@@ -1171,8 +1171,11 @@ run by ``ribit.top_measure`` outside the sign-off had no error. Each run is
 deterministic: the duplicate runs at slow and fast were equal point for
 point. ngspice lowers trtol to 1 whenever an XSPICE device is present, and
 ``set xtrtol=7`` gives the step back. With it the same deck at tt and 0 C
-passed, and the top runs that were compared gave the figures in the
-following table (default at commit 5e226d6, trtol 7 at commit 32f599a).
+passed, and the seven top runs gave the figures in the following table
+(default at commit 5e226d6, trtol 7 at commit 32f599a, each by ``signoff
+sim``; the trtol-7 run at fast and 0 C was read by ``ribit.top_measure``
+outside the sign-off, after its sign-off run was stopped before its post
+step).
 
 .. list-table::
    :header-rows: 1
@@ -1192,23 +1195,41 @@ following table (default at commit 5e226d6, trtol 7 at commit 32f599a).
      - 1297, 10370
      - 0 and 0
      - 780 s, 655 s
+   * - tt, 100 C
+     - 1670, 13363
+     - 1669, 13358
+     - 0 and 0
+     - 883 s, 857 s
    * - slow, 0 C
      - 864, 6908
      - 864, 6909
      - 0 and 0
      - 613 s, 501 s
+   * - slow, 100 C
+     - 1124, 8992
+     - 1124, 8994
+     - 0 and 0
+     - 662 s, 622 s
+   * - fast, 0 C
+     - 1995, 15962
+     - 1994, 15946
+     - 0 and 0
+     - 1135 s, 1025 s
    * - fast, 100 C
      - 2525, 20200
      - 2522, 20181
      - 0 and 0
      - 1215 s, 1179 s
 
-The count errors are unchanged. The codes differ by up to 0.1% at fast,
-where the ring ran at 126.10 MHz with trtol 7 and 126.25 MHz by default, so
-the step moves the simulated frequency by that much; the top bench's rows
-judge the count error and the code's share of full scale, which that does
-not move. The runs at tt and 100 C, slow and 100 C and fast and 0 C were
-not compared outside CI.
+The count errors are unchanged, and no trtol-7 run met a time reversal.
+The codes moved at five of the seven runs, by up to 0.1% at fast, because
+the step moves the simulated ring's frequency (+30 ppm at tt, +100 ppm at
+slow and -0.1% at fast, from the ring's edges in both runs). The top
+bench's rows judge the count error and the code's share of full scale,
+which this does not move, while the default step leaves the run at tt and
+0 C void, so the bench keeps trtol 7. The same deck at tt and 0 C with the
+string of units (commit 53b6980) met no time reversal, so the reversal
+follows the step sequence rather than the integration method alone.
 
 5. Sensing current, second cut
 ==============================

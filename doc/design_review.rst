@@ -437,9 +437,10 @@ not from a CI run.
      - Runs measured
      - CPU time
    * - top
-     - tt at 27 and 0 C, slow at 0 C, fast at 100 C
-     - 652, 655, 501 and 1179 s; tt at 100 C 857 s; by default (trtol 1)
-       806, 780, 613 and 1215 s
+     - tt at 27, 0 and 100 C, slow at 0 and 100 C, fast at 0 and 100 C
+     - 652, 655, 857, 501, 622, 1025 and 1179 s, 90 minutes in all; by
+       default (trtol 1, commit 5e226d6) 806, voided, 883, 613, 662, 1135
+       and 1215 s
    * - power
      - tt
      - 1754 s
@@ -468,8 +469,7 @@ not from a CI run.
 
 The short benches take 41 CPU minutes at tt, 29 of them in the power bench,
 which runs at tt alone. With the other corners of the short benches taken
-at their tt figure and the top runs not measured taken at the nearest
-measured one, the benches add up to about 155 CPU minutes, and the flow
+at their tt figure, the benches add up to about 155 CPU minutes, and the flow
 bench, the planted faults and the core's configuration add a few minutes,
 against the plan's budget of 180; this is an estimate, not a measured
 total. The
