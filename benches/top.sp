@@ -63,8 +63,8 @@ set num_threads=1
 * Gear integration, because with trapezoidal integration a rejected time
 * point after a logic event stopped the Icarus shim with a time reversal
 * (slow corner, 100 C), although trapezoidal took 17% less CPU.
-* KLU, because the extracted core couples the rsil segments through many
-* small capacitors, which the default solver took fourteen times longer on.
+* KLU, because the default solver took 1.4 times as long on the extracted
+* core (fourteen times while the string was drawn in short segments).
 option method=gear klu
 * ngspice lowers trtol to 1 for the whole circuit when an XSPICE device is
 * present. At 1 the run at tt and 0 C met a time reversal in the Icarus
