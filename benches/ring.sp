@@ -54,8 +54,8 @@ rtrim0   trim0  0      100
 * The operating point sees the ring's supply at 0 V (start of its ramp), so
 * only the sensing branch conducts. Each point is then its own transient from
 * the supply ramp. ribit.edges measures from 2.5 to 4 us.
-* KLU, because the extracted core couples the rsil segments through many
-* small capacitors, which the default solver took fourteen times longer on.
+* KLU, because the default solver took fourteen times longer on the
+* extracted core while its string was drawn in short segments.
 * It is a netlist option, because reset drops options set in .control, and
 * every point here follows a reset. The points therefore run with the
 * default integration and tolerances.

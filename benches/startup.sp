@@ -36,8 +36,8 @@ xpin5  pin5 cco_clk vdd 0            sg13g2_inv_2
 * halves differed by 0.007%, and reltol=1e-3 left numerical jitter above 0.05%.
 .control
 set num_threads=1
-* KLU, because the extracted core couples the rsil segments through many
-* small capacitors, which the default solver took fourteen times longer on.
+* KLU, because the default solver took fourteen times longer on the
+* extracted core while its string was drawn in short segments.
 option method=gear reltol=1e-4 klu
 save v(cco_clk)
 tran 0.1n 7.5u 0 0.1n

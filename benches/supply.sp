@@ -46,8 +46,8 @@ xpin5  pin5 cco_clk vdd 0            sg13g2_inv_2
 * the power at 27 C and 1.2 V of the core, the buffer and the pin inverters.
 * The step is held to 0.1 ns, because at 0.3 ns f read 0.8% low.
 
-* KLU, because the extracted core couples the rsil segments through many
-* small capacitors, which the default solver took fourteen times longer on.
+* KLU, because the default solver took fourteen times longer on the
+* extracted core while its string was drawn in short segments.
 * It is a netlist option, because reset drops options set in .control, and
 * every point here follows a reset. The points therefore run with the
 * default integration and tolerances.

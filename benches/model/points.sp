@@ -44,8 +44,8 @@ xpins    cco_clk 0 cap_cmim w=3.7u l=3.7u
 * at slow and 0.15 ns at fast, where a 0.2 ns step left about 50 steps a
 * period and its numerical jitter failed the settling check. At fast,
 * 0.15 ns read f within 0.03% of 0.1 ns.
-* KLU, because the extracted core couples the rsil segments through many
-* small capacitors, which the default solver took fourteen times longer on.
+* KLU, because the default solver took fourteen times longer on the
+* extracted core while its string was drawn in short segments.
 .options klu
 
 .control
