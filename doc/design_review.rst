@@ -475,3 +475,14 @@ against the plan's budget of 180; this is an estimate, not a measured
 total. The
 power bench alone is three times the plan's 10 minutes for isrc, power,
 flow and logic together.
+
+The CI run of commit 72513d6 (``.ci/run`` on a clean clone with an empty
+HOME, 8 cores, with up to two other simulations on the machine for part of
+its time) took 3285 s, 3172 s of them in the sensor's spec stage. Its
+seven top runs took 786 to 1449 s of transient CPU each, 124 minutes in
+all, more than the same runs alone because they shared the machine. The
+benches print no CPU figure of their own; the spans of their runs, from
+each deck's file time to the newest file in its folder and so with any
+wait for a core, add up to about 209 minutes: top 124, power 40, supply
+15, agreement 13, model 10, startup 6, flow 1.5 and the rest under a
+minute.

@@ -235,7 +235,8 @@ prints that file. The open items are the following.
   tt took 4.2 s of CPU a simulated us instead of 10.2, and 3.1 s with the
   XSPICE devices' trtol at 7. The top runs then took 501 to 1179 s of CPU
   each, and the other benches about 41 CPU minutes at tt, 29 of them in the
-  power bench (design review, Section 2).
+  power bench (design review, Section 2). `.ci/run` took 55 minutes in the
+  CI run of commit 72513d6, where the power bench alone ran for 40 minutes.
 
 ## 5. Use
 
@@ -254,7 +255,7 @@ the following table.
 | Command                  | Action | Time |
 |--------------------------|--------|------|
 | `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | about 11 to 15 minutes of CPU for each tt run and 20 for each fast run (top runs at commit 32f599a, design review, Section 2) |
-| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 51 to 75 minutes on 8 cores before the string was redrawn (row ci_time of signoff/pending); the CI run of this commit is not in this file, because this commit is the one it ran |
+| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 55 minutes on 8 cores in the CI run of commit 72513d6, and 51 to 75 minutes before the string was redrawn (row ci_time of signoff/pending) |
 
 `python -m ribit.model --range fine --trim 20,80` prints the code, the
 error with its noise share, and the resolution at every degree from 0 to
