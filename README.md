@@ -113,8 +113,11 @@ signoff/ribit.toml top` at every corner, 0 and 100 C, outside CI) counted
 every window without error, with coarse codes of 21.1 to 61.6% of full
 scale; its run at tt and 0 C was voided by a time reversal in the Icarus
 shim, and the top bench now runs with the XSPICE devices' trtol at 7
-(design notes, Section 4.16). The other rows of the table were not run
-again on the new string before the CI run of this commit.
+(design notes, Section 4.16). The table's rows were not run again one by
+one on the new string, but the CI run of commit 72513d6 ran every row, and
+its worst figures were linearity 0.504 C, supply sensitivity 0.392 C/mV,
+coarse LSB 0.378 C, start-up 0.204 us, power 31.2 uW, model agreement
+0.34%, trim error 3.84 C and coarse error 5.15 C (5.33 C over the seeds).
 
 Each cell gives the extracted figure first and the schematic figure after
 the slash. The corners are those of the locked limits: tt (1.2 V), slow (ss
