@@ -303,8 +303,10 @@ pending list in ``signoff/pending``.
        the phase bit on both sides, and the first window opens through the
        phase handover (design notes, Section 4.15). Two flip-flops fewer
        take cco_clk.
-     - Icarus bench and flow bench at commit 19ba967; the power bench's
-       logic figure in ``.ci/run``.
+     - Icarus bench and flow bench at commit 19ba967. The power bench in
+       the CI run of commit 72513d6: logic 16.50 uW for 69 cco_clk edges a
+       us, 0.239 pJ a cycle against 0.265 before, and 31.2 uW in all; the
+       plan's 0.2 pJ is not reached.
    * - F1
      - With a ring slope of its own below -129 ppm/K no frequency window
        exists.
