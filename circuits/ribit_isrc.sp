@@ -32,7 +32,7 @@ XM1H  vbiasp vbiasp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
 * that are gone is made up in the body. The layout draws l, b and ps as
 * written here: l is one stripe and the model adds each bend.
 *
-* The rhigh PCell is used with odd b and its stripes 0.7 um apart. Closer
+* A bent rhigh takes an odd b, with its stripes 0.7 um apart. Closer
 * than 0.4 um it pushes the contacts out of the stripes, and at 0.4 um its
 * contact implants leave pSD and EXTBlock notches under 0.31 um.
 

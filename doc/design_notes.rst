@@ -1223,8 +1223,9 @@ step).
 
 The count errors are unchanged, and no trtol-7 run met a time reversal.
 The codes moved at five of the seven runs, by up to 0.1% at fast, because
-the step moves the simulated ring's frequency (+30 ppm at tt, +100 ppm at
-slow and -0.1% at fast, from the ring's edges in both runs). The top
+the step moves the simulated ring's frequency: +29 to +33 ppm at tt and
++99 ppm at slow from the ring's edges in both runs, and -0.094% at fast
+from its fine code. The top
 bench's rows judge the count error and the code's share of full scale,
 which this does not move, while the default step leaves the run at tt and
 0 C void, so the bench keeps trtol 7. The same deck at tt and 0 C with the
@@ -1700,8 +1701,8 @@ The following table lists the devices.
 The rhigh devices are the kit's PCell with the schematic's l, b and ps.
 At ps = 0.4 um its contact implants left pSD and EXTBlock notches of
 0.04 um (three pSD.b and three EXTB.b errors), and closer than 0.4 um it
-pushes the contacts out of the stripes, so the string uses ps = 0.7 um and
-odd b. The kit's rsil PCell has no bends, so the layout script draws the
+pushes the contacts out of the stripes, so the string uses ps = 0.7 um, and
+an odd b wherever an rhigh bends. The kit's rsil PCell has no bends, so the layout script draws the
 rsil meander itself in the PCell's layers and heads (PolyRes, RES and
 HeatRes over stripes and bends, EXTBlock 0.18 um around, a GatPoly head
 with a contact bar at each end). Magic alone reports a bent resistor with
@@ -1768,7 +1769,8 @@ The extracted figures now equal the schematic's of Section 6.7, because the
 rsil segments' extra end resistance is gone. Each segment is one mismatch
 draw where it was the sum of its units' draws, which widens the spread of
 the trim step over the seeds. The isrc bench's CPU time fell from about 70
-to 6 s at each corner.
+to 6 s at each corner (the earlier figures were taken with seven runs
+at once, the later ones two at a time).
 
 7. Count noise estimate
 =======================
@@ -2484,10 +2486,14 @@ Halving the step to 0.05 ns moved every frequency by at most 0.0026% at
 tt and 0.0044% at slow; the fast corner's step study was not run. With
 the default chgtol of 1e-14 C, about a whole swing of a load, the time step
 never followed the ring's charge and the period moved by up to 0.14% with
-the step, so the ring runs took chgtol = 1e-17 C and reltol = 1e-4. The restoring pairs take 12 to 16% of the period and their delay
-falls as VDD rises, which gives about +0.3 /V of the ring's k_R, and the
-load steps by +39 to +75 mV at switch-on, growing by about 10 mV over
-60 K. Slow misses its bow and k_R and fast misses the frequency window.
+the step, so the ring runs took chgtol = 1e-17 C and reltol = 1e-4.
+
+In candidates c01 and c04 to c07 the restoring pairs took 12 to 16% of the
+period, and their delay falls as VDD rises, which gave about +0.3 /V of
+the ring's k_R. c08's bench did not save its loads; the nearest measured
+ring, c06, stepped its load by +64 to +75 mV at switch-on from 20 to
+80 C, and c01 by +39 mV at 0 C to +55 mV at 100 C, so the step follows
+temperature. Slow misses its bow and k_R and fast misses the frequency window.
 The bow takes both signs over the corners, so no change that moves every
 corner alike (the gate capacitor's size) closes slow and fast together.
 
@@ -2592,6 +2598,7 @@ eighth of the unit's W/L fed by one of M1's units) leaves M5 too little
 drain voltage at slow and moves the up current by 1% over temperature. The
 units of 0.25 and 0.3 um² give the up ratio a sigma of 5 to 9% over the
 seeds.
+
 With the bias made of larger self-cascoded pairs (NMOS 2/16 um under
 16/2 um, PMOS 4/8 um under 16/2 um, I_S/4 a branch) the copies met the
 plan's targets at tt and slow (up and down drift 0.07 to 0.08%, supply
@@ -2609,7 +2616,8 @@ window from 1 Hz as in Section 7. The window-weighted noise of f at tt, with
 M1 of eight 80/8 um units (W/L kept at 10), c08's stage, and M3, M4 and M5
 made of k units of c08's units scaled in area by a at the same W/L, is
 listed in the following table (hand runs at tt; the largest shares in
-brackets, ppm).
+ppm, the stages' share taken over the starving devices and switches of the
+three charging or the three discharging stages).
 
 .. list-table::
    :header-rows: 1
@@ -2621,11 +2629,11 @@ brackets, ppm).
    * - 1, 1
      - I_S/4
      - 867 ppm
-     - M4 607, M3 513, M5 260, PMOS starving 181
+     - M4 607, M3 513, M5 260, charging stages 181
    * - 1, 4
      - I_S
      - 468 ppm
-     - M4 304, M3 256, PMOS starving 181
+     - M4 304, M3 256, charging stages 181
    * - 16, 1
      - I_S/4
      - 255 ppm
@@ -2644,9 +2652,9 @@ The plan's allowance is 105, 130 and 76 ppm at tt, slow and fast. At a =
 floors stand out. M2 copies I_S/4 in weak inversion, so its white noise
 is close to the shot noise of that current over the window, about 80 ppm,
 and only a larger bias current lowers it. M3, M4 and M5 are single units of
-the ring's, and their flicker noise reaches every stage at once. c08's own
-starving devices alone give 181 and 77 ppm, and Section 11.3 bars larger
-ones. No candidate meets both the noise allowance and the ring's bow.
+the ring's, and their flicker noise reaches every stage at once. c08's
+charging and discharging stages alone give 181 and 77 ppm, and Section
+11.3 bars larger starving units. No candidate meets both the noise allowance and the ring's bow.
 
 11.6 Drawn core
 ---------------
@@ -2669,11 +2677,11 @@ The candidate misses own rows that the landed core meets and leaves no
 margin on a binding one. The supply sensitivity estimated from the figures
 above, (1.13 /V of the source + k_R + half the copies' coefficient) over
 I's slope plus the ring's, is 0.50 C/mV at tt and 0.49 C/mV at slow
-(estimates, not runs) against the row's 0.5. The tiny units' mismatch breaks the
-ratio drift row over the seeds (1.8 to 3.0% against 1%), and the fast
-corner runs at 133 MHz against the 162 MHz of the frequency window. Its
-noise (255 ppm and more with I_S/4 branches) would not lower the coarse
-error either. The change therefore stays out of the core. The next attempt
+(estimates, not runs) against the row's 0.5. The tiny units' mismatch
+breaks the ratio drift row over the seeds (1.8 to 3.0% against 1%), and
+the fast corner runs at 133 MHz against the 162 MHz of the frequency
+window. Its noise with the ring's own units (867 ppm at tt) would not
+lower the coarse error either. The change therefore stays out of the core. The next attempt
 needs a stage whose starving devices keep their gate area out of the
 switched node (a cascode held in saturation, or starving devices steered
 rather than switched, within the power row), a bias of more current or
