@@ -426,11 +426,12 @@ core's configuration 29 s by the times that its checks printed.
 
 With the string as one bent device of each type a segment and the XSPICE
 devices' trtol at 7, each bench was run once more with ``signoff sim``
-outside CI, one ngspice run at a time, and its CPU time taken by
-``/usr/bin/time`` (short benches at commit 649221e, at tt with their
-default samples) or from the transient's own CPU figure (top runs at
-commit 32f599a). The figures are listed in the following table. They are
-not from a CI run.
+outside CI, and its CPU time taken by ``/usr/bin/time`` (short benches at
+commit 649221e, at tt with their default samples, one after another
+beside one top run) or from the transient's own CPU figure (top runs at
+commit 32f599a one at a time, and by default at commit 5e226d6 two at a
+time). The figures are listed in the following table. They are not from a
+CI run.
 
 .. list-table::
    :header-rows: 1
@@ -471,12 +472,11 @@ not from a CI run.
 
 The short benches take 41 CPU minutes at tt, 29 of them in the power bench,
 which runs at tt alone. With the other corners of the short benches taken
-at their tt figure, the benches add up to about 155 CPU minutes, and the flow
-bench, the planted faults and the core's configuration add a few minutes,
-against the plan's budget of 180; this is an estimate, not a measured
-total. The
-power bench alone is three times the plan's 10 minutes for isrc, power,
-flow and logic together.
+at their tt figure, the benches add up to about 155 CPU minutes, and the
+flow bench, the planted faults and the core's configuration add a few
+minutes, against the plan's budget of 180; this is an estimate, not a
+measured total. The power bench alone is three times the plan's 10
+minutes for isrc, power, flow and logic together.
 
 The CI run of commit 72513d6 (``.ci/run`` on a clean clone with an empty
 HOME, 8 cores, with up to two other simulations on the machine for part of
