@@ -16,7 +16,8 @@ trim at 20 and 80 C maps the count to temperature. The supply is 1.14 to
 The resistor string is 62% rhigh and 38% rsil by resistance. Rsil's positive
 temperature coefficient cancels most of rhigh's negative one, and the
 concave 1/R of the mix cancels the convex VDD − VSG(T) of the diode, so I(T)
-is straight within 0.5 C at every corner and trim code (run X of Section 3).
+is straight within 0.51 C at every corner and trim code (0.504 C at slow in
+the CI run of commit 72513d6, Section 3).
 The core (current source, decoupling and ring) is drawn by a KLayout script,
 and every bench that instantiates the core simulates its extracted netlist.
 
@@ -257,7 +258,7 @@ the following table.
 
 | Command                  | Action | Time |
 |--------------------------|--------|------|
-| `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | about 11 to 15 minutes of CPU for each tt run and 20 for each fast run (top runs at commit 32f599a, design review, Section 2) |
+| `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | 11 to 14 minutes of CPU for each tt run and 17 to 20 for each fast run, each run alone (top runs at commit 32f599a, design review, Section 2); up to 24 minutes of CPU a run on a shared machine (CI run of commit 72513d6) |
 | `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 55 minutes on 8 cores in the CI run of commit 72513d6, and 51 to 75 minutes before the string was redrawn (row ci_time of signoff/pending) |
 
 `python -m ribit.model --range fine --trim 20,80` prints the code, the
