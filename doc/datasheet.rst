@@ -180,93 +180,93 @@ schematic. The runs are named in Section 7.
      - Unit
      - Source
    * - Sensing current I_S at the corner temperature, nominal trim
-     - 3.53
-     - 4.95
-     - 7.28
+     - 3.54
+     - 4.99
+     - 7.39
      - uA
      - extracted
    * - Linearity of I(T), worst of eight trim codes
-     - 0.143
-     - 0.143
-     - 0.490
+     - 0.172
+     - 0.172
+     - 0.504
      - C
      - extracted
    * - Oscillator frequency at 0 C
-     - 46.0
-     - 64.4
-     - 93.6
+     - 46.3
+     - 64.9
+     - 94.6
      - MHz
      - extracted
    * - Oscillator frequency at 100 C
-     - 59.1
-     - 82.8
-     - 119.4
+     - 59.5
+     - 83.6
+     - 120.9
      - MHz
      - extracted
    * - Coarse resolution, worst over 0 to 100 C
-     - 0.239
-     - 0.334
-     - 0.473
+     - 0.234
+     - 0.328
+     - 0.467
      - C/LSB
      - model
    * - Fine resolution, worst over 0 to 100 C
-     - 0.0299
-     - 0.0417
-     - 0.0592
+     - 0.0292
+     - 0.0410
+     - 0.0584
      - C/LSB
      - model
    * - Coarse error after trim at 20 and 80 C, with quantization and noise
-     - 4.95
-     - 4.99
-     - 5.24
+     - 5.00
+     - 5.15
+     - 5.15
      - C
      - model
    * - Coarse error, worst of six mismatch samples at each corner
-     - 5.20
-     - 5.20
-     - 5.34
+     - 5.28
+     - 5.28
+     - 5.33
      - C
      - model
    * - Fine error after trim at 20 and 80 C
-     - 4.78
-     - 4.89
-     - 5.07
+     - 4.74
+     - 4.85
+     - 5.02
      - C
      - model
    * - Supply sensitivity over 1.14 to 1.26 V at 27 C
-     - 0.348
-     - 0.366
-     - 0.396
+     - 0.345
+     - 0.363
+     - 0.392
      - C/mV
      - extracted
    * - Coarse code at 0 C, share of full scale
-     - 21.0
-     - 31.4
-     - 48.2
+     - 21.1
+     - 31.7
+     - 48.7
      - %
      - extracted
    * - Coarse code at 100 C, share of full scale
-     - 27.2
-     - 40.4
-     - 60.9
+     - 27.4
+     - 40.7
+     - 61.6
      - %
      - extracted
    * - Start-up from a 1 us supply ramp to 0.05%
-     - 0.102
-     - 0.152
-     - 0.235
+     - 0.085
+     - 0.137
+     - 0.204
      - us
      - extracted
    * - Supply power in coarse mode at 1.2 V and 27 C
      -
-     - 33.4
+     - 31.2
      -
      - uW
      - extracted
    * - Model coarse code against the whole circuit
-     - 0.151
-     - 0.183
-     - 0.331
+     - 0.067
+     - 0.152
+     - 0.337
      - %
      - model and extracted
 
