@@ -222,12 +222,15 @@ prints that file. The open items are the following.
   temperature and f goes as one over it, so f(T) is convex. Rings whose f
   follows the current more closely missed the supply row or bent more
   (design notes, Sections 3.11 and 3.15 to 3.23).
-- The model's coarse error is 4.95 to 5.24 C, and 4.78 to 5.34 C over the
-  mismatch seeds (runs M), against 2.0 C (rows coarse_error and
-  coarse_error_mismatch). The same bow gives 3.55 to 4.07 C of it. The count
-  noise estimate adds 1.2 to 1.4 C at three sigma, nearly all flicker noise
-  of M1 and the ring's source units, against the plan's allowance of 0.05 C
-  (design notes, Section 7.3).
+- The model's coarse error is 5.00 to 5.15 C, and 4.76 to 5.33 C over the
+  mismatch seeds (CI run of commit 72513d6; 4.95 to 5.24 C in runs M),
+  against 2.0 C (rows coarse_error and coarse_error_mismatch). The same bow
+  gave 3.55 to 4.07 C of it in runs M. The count noise estimate adds 1.16 to
+  1.39 C at three sigma (CI run of commit 72513d6), nearly all flicker noise
+  of M1 and the ring's source units (design notes, Section 7.3), against the
+  revised plan's 0.5 C for the reading and trim codes together. A starved
+  ring and a re-biased mirror, designed outside the core, are recorded in
+  the design notes, Section 11.
 - The stretch rows on supply sensitivity (0.3 C/mV, run X: 0.348 to
   0.396 C/mV) and on the fine error (1.0 C, runs M: 4.78 to 5.07 C) are
   missed at every corner. They gate nothing.
