@@ -89,7 +89,10 @@ The pins are listed in the following table. The trim is a static pin.
      - input
      - 1
      - Asynchronous reset, active low, released through a two-flop
-       synchroniser in each clock domain
+       synchroniser in the reference domain. In the top view, whose logic
+       runs through d_cosim, rst_n must fall after time 0, because an
+       input held low from time 0 gives the RTL's reset no edge and every
+       flop stays unknown
    * - range
      - input
      - 1

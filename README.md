@@ -80,6 +80,9 @@ The IP's ports are listed in the following table. The trim is a static pin.
 
 The reference-domain reset is released through a two-flop synchroniser, so
 the first window opens at the third rising clk_ref edge after rst_n rises.
+In the top view, whose logic runs through d_cosim, rst_n must fall after
+time 0, because an input held low from time 0 gives the RTL's reset no edge
+and every flop stays unknown.
 Every window is complete and every result is valid. A result is presented
 on the falling clk_ref edge 10 us after its window closes. A counter stops
 at 4095 in coarse mode and at 32767 in fine mode.
