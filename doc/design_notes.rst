@@ -460,7 +460,7 @@ corners at 80 C), so the buffer's first stage was changed from a
 long-channel inverter to a ratioed one, a 1u/0.13u NMOS against a 0.3u/1u
 PMOS. Core, buffer and the five pin inverters draw 17.2 uW at tt, 1.2 V and
 27 C (supply bench, ``power_v120_uw``), 12.3 uW at ss and 25.5 uW at ff, both
-at 1.2 V and 27 C.
+at 1.2 V and 27 C. Section 3.25 gives the first stage's present sizes.
 
 3.15 Ring with NMOS-starved edges
 ---------------------------------
@@ -861,6 +861,130 @@ so those three had never applied there, and the figures of Sections 3.9 to
 netlist option (``.options klu``), which a reset keeps, and the misleading
 .control line was removed. The integration and tolerances stay at their
 defaults, as in the runs that chose the ring.
+
+3.25 Clock stopped with fast MOS at 100 C under mismatch
+--------------------------------------------------------
+
+The swing bench (``benches/swing.sp``, configuration
+``signoff/ribit_crossings.toml``) runs the extracted core and ribit_buf,
+wired as in ribit_top and loaded by the top's 21 fF pin capacitor, from a
+0.1 us supply ramp with no initial condition, for 1.2 us. It counts the ring
+cycles in the last 0.5 us that give no full cco_clk cycle, and then sweeps
+the ring node through a probe to find the buffer's DC trip point, where
+cco_clk crosses half the supply. The probe is open through 1 Tohm during
+the transient. The run keeps its mismatch draw across the ``alterparam``
+and ``reset`` between the two analyses: the trip of samples 1 and 2 at
+ff, wcs, 1.26 V (0.3864 and 0.3924 V) was the same in a deck that ran the
+sweep alone. Each crossing has 30 mismatch samples at trim 3'b100 and
+3'b000.
+
+With the ratioed first stage of Section 3.14 (NMOS 1u/0.13u against PMOS
+0.3u/1u), cco_clk stopped high in 30 of the 240 samples (``signoff sim
+signoff/ribit_crossings.toml swing`` at commit b5aad99), as the following
+table shows. Every sample that stopped had 9.1 mV of DC margin or less,
+and samples from 8.9 mV up ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, trim
+     - Stopped
+     - Margin, worst and mean (mV)
+     - Trip, mean and sigma (mV)
+   * - ff, wcs, 1.14 V, 100 C, 3'b100 and 3'b000
+     - 3 and 7
+     - 0.6 and -7.4, 24.1 and 15.8
+     - 359.6, 8.5
+   * - ff, wcs, 1.26 V, 100 C, 3'b100 and 3'b000
+     - 5 and 10
+     - -5.7 and -13.6, 18.8 and 10.0
+     - 378.1, 8.7
+   * - ff, typical, 1.2 V, 100 C, 3'b100 and 3'b000
+     - 1 and 4
+     - 6.4 and -2.3, 30.2 and 21.8
+     - 369.0, 8.6
+   * - ss, wcs, 1.14 V, 0 C, 3'b100 and 3'b000
+     - 0 and 0
+     - 92.4 and 84.7, 121.4 and 114.2
+     - 490.1, 7.8
+
+The ring's nodes swing from 0 to the shared rail, which settles where the
+inverters draw I_S/2 in weak inversion. The rail falls with temperature,
+with fast PMOS and with less current, to 0.38 to 0.40 V with fast MOS at
+100 C, where the first stage needed 0.36 to 0.38 V to pull its output
+through the next stage's threshold. The project's mismatch runs were at
+the three corners alone, and fast pairs ff MOS with bcs passives, whose
+larger current lifts the rail to 0.42 V. Section 3.14 checked the swing at
+those corners only.
+
+The first stage's ratio is now set by a weaker PMOS, 0.15u/1.3u, against a
+2u/0.13u NMOS. A 4u/0.13u NMOS alone moved the trip to 0.28 V, but its gate
+slowed the ring by 9 to 11%. The new pair adds 0.455 um² of gate to the ring
+node against 0.43 um² before, and its nominal trip is 0.28 to 0.29 V with
+fast MOS at 100 C and 0.44 V at ss and 0 C. In the same 240 samples cco_clk
+ran in every one, with at least 62.5 mV of DC margin (``signoff sim
+signoff/ribit_crossings.toml swing`` on the resized buffer), as the
+following table shows. The worst sample of each design gave the same
+result with the step halved to 0.05 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, trim
+     - Stopped
+     - Margin, worst and mean (mV)
+     - Trip, mean and sigma (mV)
+   * - ff, wcs, 1.14 V, 100 C, 3'b100 and 3'b000
+     - 0 and 0
+     - 77.3 and 65.6, 113.3 and 102.7
+     - 276.3, 6.6
+   * - ff, wcs, 1.26 V, 100 C, 3'b100 and 3'b000
+     - 0 and 0
+     - 74.6 and 62.5, 113.6 and 102.3
+     - 288.0, 6.7
+   * - ff, typical, 1.2 V, 100 C, 3'b100 and 3'b000
+     - 0 and 0
+     - 88.7 and 76.6, 124.6 and 113.9
+     - 282.3, 6.6
+   * - ss, wcs, 1.14 V, 0 C, 3'b100 and 3'b000
+     - 0 and 0
+     - 159.9 and 153.1, 178.7 and 172.2
+     - 434.9, 5.9
+
+Both rows of the configuration are met at every crossing:
+``clock_swing`` (no sample stops) and ``buffer_trip_margin`` (at least
+30 mV, about three times the largest margin that stopped). The 240 runs
+took 36 and 39 minutes of CPU for the two designs, eight at a time on 8
+cores (``/usr/bin/time`` on each ``signoff sim``).
+
+The NMOS's wider gate-drain overlap couples the first stage's full-swing
+output back into the ring node, so the ring bench (fixed current, ``signoff
+sim signoff/ribit.toml ring`` at tt, slow and fast, before and after the
+change) gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - f at 27 C and 1.2 V, before and after (MHz)
+     - 74.97, 73.40
+     - 53.79, 52.91
+     - 108.23, 105.61
+   * - d(ln f)/dT, before and after (ppm/K)
+     - 1707, 1666
+     - 1527, 1478
+     - 1857, 1839
+   * - d(ln f)/dVDD, before and after (/V)
+     - -0.044, -0.083
+     - -0.032, -0.069
+     - -0.058, -0.097
+
+The ring is 1.6 to 2.4% slower. Its more negative supply coefficient works
+against the current's +1.13 /V, so by Section 3.6 it lowers the supply
+sensitivity, and its lower slope raises the coarse LSB by about 2.5%.
 
 4. Conversion logic
 ===================

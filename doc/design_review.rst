@@ -342,6 +342,13 @@ pending list in ``signoff/pending``.
      - serious
      - As E3; the top bench also takes trtol 7 for the XSPICE devices.
      - Section 2 of this review.
+   * - G1
+     - cco_clk stopped in 30 of 240 mismatch samples with fast MOS at 100 C.
+     - serious
+     - First stage resized to NMOS 2u/0.13u against PMOS 0.15u/1.3u
+       (design notes, Section 3.25).
+     - Rows ``clock_swing`` and ``buffer_trip_margin`` of
+       ``signoff/ribit_crossings.toml``.
 
 2. Bench CPU time
 =================
