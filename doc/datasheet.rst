@@ -58,7 +58,7 @@ The blocks are listed in the following table.
      - Four of M1's units feed a shared rail at I_S/2, and three inverters
        on that rail form the ring
    * - ribit_buf
-     - Ratioed first stage that trips below the ring's top of 0.35 to
+     - Ratioed first stage that trips below the ring's top of 0.36 to
        0.62 V, then two inverters that drive cco_clk
    * - ribit_ctrl
      - Two 15-bit ripple counters in ping-pong, clock gates steered from a

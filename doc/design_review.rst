@@ -345,7 +345,7 @@ pending list in ``signoff/pending``.
    * - G1
      - cco_clk stopped in 30 of 240 mismatch samples with fast MOS at 100 C.
      - serious
-     - First stage resized to NMOS 2u/0.13u against PMOS 0.15u/1.3u
+     - First stage resized to NMOS 1.5u/0.13u against PMOS 0.15u/1u
        (design notes, Section 3.25).
      - Rows ``clock_swing`` and ``buffer_trip_margin`` of
        ``signoff/ribit_crossings.toml``.

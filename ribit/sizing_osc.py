@@ -101,7 +101,7 @@ def main():
     print(line)
 
     # buffer
-    print("buffer input stage     n 2/0.13 um against p 0.15/1.3 um, ratioed for a ring top of 0.35 to 0.62 V")
+    print("buffer input stage     n 1.5/0.13 um against p 0.15/1 um, ratioed for a ring top of 0.36 to 0.62 V")
     load = CLOCK_PINS_FF + CLOCK_WIRE_FF
     if inverter:
         sizes = sorted({(row["wn_um"], row["wp_um"]) for row in inverter})

@@ -47,7 +47,7 @@ The blocks and their source files are listed in the following table.
 | ribit_isrc | circuits/ribit_isrc.sp   | string of 25 steps, 62% rhigh and 38% rsil, as one bent rhigh and one bent rsil in each of its 18-step main segment and 4-, 2- and 1-step trim segments, diode PMOS M1 of eight 5u/0.5u units, three NMOS trim switches across the trim segments |
 | ribit_bias | circuits/ribit_bias.sp   | 0.22 pF MIM decoupling on VBIASP |
 | ribit_cco  | circuits/ribit_cco.sp    | four M1 units as a shared current source at I_S/2, three inverters (PMOS 4.8u, NMOS 2.4u, L = 0.13u) on that rail |
-| ribit_buf  | circuits/ribit_buf.sp    | ratioed first stage (NMOS 2u/0.13u, PMOS 0.15u/1.3u) that trips below the ring's top of 0.35 to 0.62 V, then two inverters |
+| ribit_buf  | circuits/ribit_buf.sp    | ratioed first stage (NMOS 1.5u/0.13u, PMOS 0.15u/1u) that trips below the ring's top of 0.36 to 0.62 V, then two inverters |
 | ribit_ctrl | rtl/ribit_ctrl.sv        | two 15-bit ripple counters in ping-pong, clock gates, window sequencing, result register |
 | ribit_core | circuits/ribit_core.sp, layout/ribit_core.py | isrc, bias and cco, drawn as one cell |
 | ribit_top  | circuits/ribit_top.sp    | core, buffer and logic (through d_cosim in ngspice) |
