@@ -917,15 +917,78 @@ the three corners alone, and fast pairs ff MOS with bcs passives, whose
 larger current lifts the rail to 0.42 V. Section 3.14 checked the swing at
 those corners only.
 
-The first stage's ratio is now set by a weaker PMOS, 0.15u/1.3u, against a
-2u/0.13u NMOS. A 4u/0.13u NMOS alone moved the trip to 0.28 V, but its gate
-slowed the ring by 9 to 11%. The new pair adds 0.455 um² of gate to the ring
-node against 0.43 um² before, and its nominal trip is 0.28 to 0.29 V with
-fast MOS at 100 C and 0.44 V at ss and 0 C. In the same 240 samples cco_clk
-ran in every one, with at least 62.5 mV of DC margin (``signoff sim
-signoff/ribit_crossings.toml swing`` on the resized buffer), as the
-following table shows. The worst sample of each design gave the same
-result with the step halved to 0.05 ns.
+The first attempt set the ratio with a weaker PMOS, 0.15u/1.3u, against a
+2u/0.13u NMOS (commit c01dc20). It ran in all 240 samples with at least
+62.5 mV of margin, but the CI run of that commit (``.ci/run`` on a clean
+clone with an empty HOME, 2026-12-26) raised the trim error at
+the fast corner from 3.84 to 4.16 C, the model's coarse error there from
+5.14 to 5.30 C, and its worst over the mismatch seeds from 5.33 to 5.80 C.
+The supply bench was then run at the fast corner with each candidate first
+stage (``signoff sim signoff/ribit.toml supply --corner fast``, core
+extracted, the rest of the tree at commit c01dc20), with the results in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First stage, PMOS against NMOS
+     - Trim error (C)
+     - f at 0 C (MHz)
+     - Sensitivity (C/mV)
+   * - 0.3u/1u against 1u/0.13u, before
+     - 3.843
+     - 94.58
+     - 0.345
+   * - 0.15u/1.3u against 2u/0.13u, first attempt (CI run)
+     - 4.159
+     - 92.56
+     - 0.338
+   * - 0.15u/2u against 1u/0.13u
+     - 4.411
+     - 94.41
+     - 0.330
+   * - 0.15u/1u against 1.5u/0.13u with a cascode NMOS of 1.5u/0.13u,
+       gate on vdd
+     - 4.120
+     - 96.33
+     - 0.341
+   * - 0.15u/1u against 2u/0.13u
+     - 3.805
+     - 93.32
+     - 0.342
+   * - 0.15u/1u against 1.5u/0.13u, chosen
+     - 3.846
+     - 95.13
+     - 0.342
+   * - 0.15u/4u, gate on vss, against 2u/0.13u
+     - 3.489
+     - 96.99
+     - 0.328
+   * - 0.15u/8u, gate on vss, against 1u/0.13u
+     - 3.924
+     - 100.84
+     - 0.340
+
+A longer PMOS or a cascode raised the trim error by 0.3 to 0.6 C, and the
+cause was not isolated. The PMOS with its gate on vss was better at the fast
+corner but worse at slow (3.58 C against 3.31), and the 2u NMOS gave 3.54
+and 3.25 C at tt and slow, and the chosen stage 3.56 and 3.27 C, against
+3.58 and 3.31 C before. The model bench at the fast corner with six seeds
+(``signoff sim signoff/ribit.toml model --corner fast``) gave 5.08 C, 5.06
+to 5.34 C over the seeds, with the chosen stage, and 5.14 C, 5.03 to
+5.33 C, before. With the 2u NMOS, one seed's point at 0 C failed the bench's
+check that the halves of a frequency measurement agree within 0.01%
+(0.01003%). The frequency of that point over 0.1 us windows scattered by
+about 100 ppm with no drift, as the 0.15 ns step gives at that corner, but
+the 1.5u NMOS, whose runs all passed, was kept.
+
+The chosen first stage is a 0.15u/1u PMOS against a 1.5u/0.13u NMOS. It adds
+0.345 um² of gate to the ring node against 0.43 um² before. In the same 240
+samples cco_clk ran in every one, with at least 40.2 mV of DC margin
+(``signoff sim signoff/ribit_crossings.toml swing`` on the circuits of
+commit f7325a7), as the following table shows. The worst sample of the
+first design, and the first attempt's, gave the same result with the step
+halved to 0.05 ns.
 
 .. list-table::
    :header-rows: 1
@@ -936,31 +999,31 @@ result with the step halved to 0.05 ns.
      - Trip, mean and sigma (mV)
    * - ff, wcs, 1.14 V, 100 C, 3'b100 and 3'b000
      - 0 and 0
-     - 77.3 and 65.6, 113.3 and 102.7
-     - 276.3, 6.6
+     - 51.5 and 42.6, 85.2 and 74.3
+     - 303.3, 7.4
    * - ff, wcs, 1.26 V, 100 C, 3'b100 and 3'b000
      - 0 and 0
-     - 74.6 and 62.5, 113.6 and 102.3
-     - 288.0, 6.7
+     - 49.0 and 40.2, 83.4 and 72.0
+     - 316.7, 7.6
    * - ff, typical, 1.2 V, 100 C, 3'b100 and 3'b000
      - 0 and 0
-     - 88.7 and 76.6, 124.6 and 113.9
-     - 282.3, 6.6
+     - 60.8 and 50.8, 95.9 and 84.8
+     - 310.3, 7.5
    * - ss, wcs, 1.14 V, 0 C, 3'b100 and 3'b000
      - 0 and 0
-     - 159.9 and 153.1, 178.7 and 172.2
-     - 434.9, 5.9
+     - 143.2 and 136.1, 164.2 and 157.7
+     - 452.4, 6.7
 
 Both rows of the configuration are met at every crossing:
 ``clock_swing`` (no sample stops) and ``buffer_trip_margin`` (at least
-30 mV, about three times the largest margin that stopped). The 240 runs
-took 36 and 39 minutes of CPU for the two designs, eight at a time on 8
-cores (``/usr/bin/time`` on each ``signoff sim``).
+30 mV, about three times the largest margin that stopped). At the worst
+crossing the margin's mean is 5.8 standard deviations above zero. The 240
+runs take about 40 minutes of CPU, eight at a time on 8 cores
+(``/usr/bin/time`` on each ``signoff sim``).
 
-The NMOS's wider gate-drain overlap couples the first stage's full-swing
-output back into the ring node, so the ring bench (fixed current, ``signoff
-sim signoff/ribit.toml ring`` at tt, slow and fast, before and after the
-change) gave the following figures.
+The ring bench (fixed current, ``signoff sim signoff/ribit.toml ring`` at
+tt, slow and fast, on the circuits of commits b5aad99 and f7325a7) gave
+the following figures before and after the change.
 
 .. list-table::
    :header-rows: 1
@@ -970,21 +1033,21 @@ change) gave the following figures.
      - slow
      - fast
    * - f at 27 C and 1.2 V, before and after (MHz)
-     - 74.97, 73.40
-     - 53.79, 52.91
-     - 108.23, 105.61
+     - 74.97, 75.44
+     - 53.79, 54.27
+     - 108.23, 108.79
    * - d(ln f)/dT, before and after (ppm/K)
-     - 1707, 1666
-     - 1527, 1478
-     - 1857, 1839
+     - 1707, 1688
+     - 1527, 1494
+     - 1857, 1849
    * - d(ln f)/dVDD, before and after (/V)
-     - -0.044, -0.083
-     - -0.032, -0.069
-     - -0.058, -0.097
+     - -0.044, -0.066
+     - -0.032, -0.056
+     - -0.058, -0.074
 
-The ring is 1.6 to 2.4% slower. Its more negative supply coefficient works
+The ring is 0.5 to 0.9% faster. Its more negative supply coefficient works
 against the current's +1.13 /V, so by Section 3.6 it lowers the supply
-sensitivity, and its lower slope raises the coarse LSB by about 2.5%.
+sensitivity slightly.
 
 4. Conversion logic
 ===================
