@@ -16,7 +16,7 @@ export VERILOG_FILES      = $(RIBIT_ROOT)/rtl/ribit_ctrl.sv \
 export SDC_FILE           = $(RIBIT_FLOW)/constraint.sdc
 
 # Synthesis would otherwise take the 20 us reference period for its target.
-export ABC_CLOCK_PERIOD_IN_PS = 5497
+export ABC_CLOCK_PERIOD_IN_PS = 5481
 
 # timing corners
 export CORNERS           = slow fast
