@@ -2407,7 +2407,7 @@ following table.
      - 0.05 ns
      - hold repair aims above zero
    * - ABC_CLOCK_PERIOD_IN_PS
-     - 5497
+     - 5481
      - the platform would take the first period in the SDC, the 20 us of
        clk_ref
    * - CORE_UTILIZATION, PLACE_DENSITY
@@ -2447,27 +2447,25 @@ is propagated once the tree is built, and every delay is derated by 0.95
      - 20000 ns (50 kHz)
    * - cco_clk
      - port cco_clk
-     - 5.497 ns (181.9 MHz)
+     - 5.481 ns (182.4 MHz)
    * - clock_a, clock_b
      - output of each clock gate, combinational from cco_clk
-     - 5.497 ns
+     - 5.481 ns
    * - counter_a_1 to counter_a_14, counter_b_1 to counter_b_14
      - clock pin of each ripple stage after the first, the previous stage's
        clock divided by 2 and inverted
-     - 10.99 ns to 90062 ns
+     - 10.96 ns to 89801 ns
 
-The fastest oscillator measured runs at 126.25 MHz, in the top bench at the
+The fastest oscillator measured runs at 126.6 MHz, in the top bench at the
 fast corner (ff, 1.26 V, 100 C) at the nominal trim 3'b100 with the core
-extracted (``signoff sim`` at commit 5e226d6, after the string of Section
-6.12; 124.70 MHz before it). The isrc bench of the CI run of commit 72513d6
-gives 1.1528 times the sensing current at trim 3'b111 as at 3'b100 at the
-fast corner and 100 C. Taking the ring's frequency in proportion to that
-current, the highest code runs at 145.5 MHz, and cco_clk is constrained at
-1.25 times that. With this constraint the flow bench gave 4.362 ns of setup
-slack, 0.116 ns of hold slack and no route violation (``signoff sim
-signoff/ribit.toml flow`` at commit 26e8959); at
-179.7 MHz, before the string change, it gave 4.436 and 0.116 ns at commit
-19ba967.
+extracted (``signoff sim`` at commit 697c13e, with the buffer of Section
+3.25). The isrc bench of the CI run of commit 72513d6 gives 1.1528 times
+the sensing current at trim 3'b111 as at 3'b100 at the fast corner and
+100 C. Taking the ring's frequency in proportion to that current, the
+highest code runs at 145.9 MHz, and cco_clk is constrained at 1.25 times
+that. With this constraint the flow bench gave 4.319 ns of setup slack,
+0.116 ns of hold slack and no route violation (``signoff sim
+signoff/ribit.toml flow`` at commit 4b079a2).
 
 The exceptions are listed in the following table. The input range has an
 input delay of 1000 ns and the outputs code and valid an output delay of

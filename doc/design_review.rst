@@ -49,9 +49,8 @@ pending list in ``signoff/pending``.
        at commit ecdf935): 4.452 ns of setup and 0.122 ns of hold slack,
        worst of slow and fast with a 5% derate, and no route violation
        (rows ``flow_setup_slack``, ``flow_hold_slack`` and
-       ``flow_violations``; design notes, Section 10); 4.362 and 0.116 ns
-       with cco_clk at 181.9 MHz, after the string change, at commit
-       26e8959.
+       ``flow_violations``; design notes, Section 10); 4.319 and 0.116 ns
+       with cco_clk at 182.4 MHz at commit 4b079a2.
    * - R3
      - Quantization was budgeted at +-0.5 LSB.
      - serious

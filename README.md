@@ -208,11 +208,11 @@ project's own script (`signoff sim signoff/ribit_core.toml rules` at commit
 399fe81; design notes, Section 8).
 
 The conversion logic, placed and routed by the kit's OpenROAD flow, meets
-setup by 4.362 ns and hold by 0.116 ns, worst of the slow and fast corners
+setup by 4.319 ns and hold by 0.116 ns, worst of the slow and fast corners
 with a 5% derate, and routes with no violation (flow bench, `signoff sim`
-at commit 26e8959). Every
-ripple stage is timed as a generated clock, and cco_clk is constrained at
-1.25 times the fastest ring measured, 181.9 MHz (design notes, Section 10).
+at commit 4b079a2). Every ripple stage is timed as a generated clock, and
+cco_clk is constrained at 1.25 times the fastest ring measured at trim
+3'b111, 182.4 MHz (design notes, Section 10).
 
 ## 4. Open rows
 
