@@ -49,6 +49,10 @@ set num_threads=1
 * Icarus shim with a time reversal, and the extracted core's many small
 * capacitors slow the default solver.
 option method=gear klu
+* trtol 7 for the XSPICE devices, as in the top bench: at the default of 1
+* the run at the fast corner stopped the Icarus shim with a time reversal at
+* the clk_ref edge of 34.6 us.
+set xtrtol=7
 save v(xtop.cco_clk) v(clk_ref) v(vdd) v(valid)
 + v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
