@@ -22,7 +22,7 @@ two-point trim at 20 and 80 C maps the count to temperature.
   0.058 C/LSB, worst over 0 to 100 C at each corner (model).
 - Sensing current straight within 0.51 C over 0 to 100 C at every corner
   and trim code, from a resistor string of rhigh and rsil (extracted).
-- One supply of 1.14 to 1.26 V, 31.2 uW at 1.2 V and 27 C (extracted).
+- One supply of 1.14 to 1.26 V, 30.9 uW at 1.2 V and 27 C (extracted).
 - 3-bit static resistor trim of the sensing current.
 - Core of 165 × 97 um drawn with the kit's PCells, clean in the kit's DRC
   and matched in LVS.
@@ -195,81 +195,81 @@ schematic. The runs are named in Section 7.
      - C
      - extracted
    * - Oscillator frequency at 0 C
-     - 46.3
-     - 64.9
-     - 94.6
+     - 46.7
+     - 65.3
+     - 95.1
      - MHz
      - extracted
    * - Oscillator frequency at 100 C
-     - 59.5
-     - 83.6
-     - 120.9
+     - 60.0
+     - 84.1
+     - 121.6
      - MHz
      - extracted
    * - Coarse resolution, worst over 0 to 100 C
-     - 0.234
+     - 0.233
      - 0.328
-     - 0.467
+     - 0.465
      - C/LSB
      - model
    * - Fine resolution, worst over 0 to 100 C
-     - 0.0292
+     - 0.0291
      - 0.0410
-     - 0.0584
+     - 0.0581
      - C/LSB
      - model
    * - Coarse error after trim at 20 and 80 C, with quantization and noise
-     - 5.00
-     - 5.15
-     - 5.15
+     - 4.92
+     - 4.99
+     - 5.08
      - C
      - model
    * - Coarse error, worst of six mismatch samples at each corner
-     - 5.28
-     - 5.28
-     - 5.33
+     - 5.10
+     - 5.19
+     - 5.34
      - C
      - model
    * - Fine error after trim at 20 and 80 C
-     - 4.74
-     - 4.85
-     - 5.02
+     - 4.67
+     - 4.87
+     - 4.98
      - C
      - model
    * - Supply sensitivity over 1.14 to 1.26 V at 27 C
-     - 0.345
-     - 0.363
-     - 0.392
+     - 0.342
+     - 0.359
+     - 0.391
      - C/mV
      - extracted
    * - Coarse code at 0 C, share of full scale
-     - 21.1
-     - 31.7
-     - 48.7
+     - 21.3
+     - 31.9
+     - 48.9
      - %
      - extracted
    * - Coarse code at 100 C, share of full scale
-     - 27.4
-     - 40.7
-     - 61.6
+     - 27.7
+     - 41.0
+     - 61.8
      - %
      - extracted
    * - Start-up from a 1 us supply ramp to 0.05%
-     - 0.085
-     - 0.137
-     - 0.204
+     - 0.081
+     - 0.130
+     - 0.194
      - us
      - extracted
    * - Supply power in coarse mode at 1.2 V and 27 C
      -
-     - 31.2
+     - 30.9
      -
      - uW
      - extracted
    * - Model coarse code against the whole circuit
-     - 0.067
-     - 0.152
-     - 0.337
+     - 0.034
+     - 0.172
+     - 0.538
      - %
      - model and extracted
 
@@ -278,18 +278,23 @@ schematic. The runs are named in Section 7.
 The conversion logic, placed and routed by the kit's OpenROAD flow, has
 4.32 ns of setup slack and 0.12 ns of hold slack, worst of the slow and
 fast Liberty corners with a 5% derate, with cco_clk constrained at
-182.4 MHz, and routes with no violation (flow bench, ``signoff sim`` at
-commit 4b079a2).
+182.4 MHz, and routes with no violation (flow bench).
 
 The coarse and fine errors miss the specification's limits of 2.0 C and
 1.0 C (the fine one a stretch goal). The ring's frequency goes as its
 current over its rail voltage, and the rail falls almost linearly with
-temperature, so the count bends by about 3.5 C against the line through
-the trim points (runs M of the README). The count noise, estimated from
-.noise and added at three standard deviations, adds 1.16 to 1.39 C, of
-which the reading's own noise is 0.74 to 0.88 C and the trim codes' 0.90
-to 1.07 C at 100 C. The flicker noise of M1 and of the ring's source units
-gives almost all of it.
+temperature, so the reading bends by 3.3 to 3.9 C against the line
+through the trim points before quantization (supply bench). The count
+noise, estimated from .noise and added at three standard deviations, adds
+1.16 to 1.40 C, of which the reading's own noise is 0.74 to 0.89 C and the
+trim codes' 0.90 to 1.08 C at 100 C. The flicker noise of M1 and of the
+ring's source units gives almost all of it.
+
+cco_clk runs rail to rail with fast MOS at 100 C and wcs or typical
+passives (1.14, 1.2 and 1.26 V) and at slow and 0 C, at trim 3'b100 and
+3'b000, in every one of 30 mismatch samples at each crossing, with the
+ring's top at least 40.2 mV above the buffer's trip point (swing bench,
+core extracted).
 
 6. Typical characteristics
 ==========================
@@ -332,10 +337,7 @@ collect`` gathers from the runs' folders.
 
    * - Benches
      - Run
-   * - isrc, supply, startup, top, power, ratio, model, agreement
+   * - isrc, supply, startup, top, power, ratio, model, agreement, flow,
+       swing
      - The ``signoff run`` of ``.ci/run`` on a clean clone of commit
-       72513d6 with an empty HOME, core extracted. The figures that
-       runs M of the README give for the model's bow come from the model
-       bench at commit 25a5c64, before the string was redrawn.
-   * - flow
-     - ``signoff sim signoff/ribit.toml flow`` at commit 4b079a2
+       b761791 with an empty HOME, core extracted.

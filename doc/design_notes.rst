@@ -1419,6 +1419,19 @@ which this does not move, while the default step leaves the run at tt and
 string of units (commit 53b6980) met no time reversal, so the reversal
 follows the step sequence rather than the integration method alone.
 
+4.17 Time reversal in the agreement bench
+-----------------------------------------
+
+With the buffer of Section 3.25, the agreement bench's whole-circuit run at
+the fast corner printed "time reversal (3.4600527e-05->3.460051967e-05) in
+Icarus Shim VPI" at the clk_ref edge of 34.6 us, and the sign-off voided
+the run (CI run of commit df25c34). That deck still ran with ngspice's
+default trtol of 1 for XSPICE devices. It now sets ``xtrtol=7`` as the top
+bench does (Section 4.16). The codes were 1392, 873 and 2532 at tt, slow and
+fast with it (``signoff sim signoff/ribit.toml agreement`` at commit
+b761791), against 1391 and 873 by default at tt and slow in the CI run of
+commit df25c34, and 2532 in the top bench at the fast corner and 100 C.
+
 5. Sensing current, second cut
 ==============================
 

@@ -17,15 +17,16 @@ The resistor string is 62% rhigh and 38% rsil by resistance. Rsil's positive
 temperature coefficient cancels most of rhigh's negative one, and the
 concave 1/R of the mix cancels the convex VDD − VSG(T) of the diode, so I(T)
 is straight within 0.51 C at every corner and trim code (0.504 C at slow in
-the CI run of commit 72513d6, Section 3).
+run C, Section 3).
 The core (current source, decoupling and ring) is drawn by a KLayout script,
 and every bench that instantiates the core simulates its extracted netlist.
 
-The reading still bends after the trim by 3.3 to 3.9 C (run X), because the
+The reading still bends after the trim by 3.3 to 3.9 C (run C), because the
 ring's frequency goes as its current over its rail voltage and that rail
 falls almost linearly with temperature. With quantization and the count
-noise estimate, the behavioural model's coarse error is 4.9 to 5.3 C against
-the specification's 2.0 C (runs M). Section 4 lists this and every other
+noise estimate, the behavioural model's coarse error is 4.9 to 5.1 C, and
+up to 5.3 C over the mismatch seeds, against the specification's 2.0 C
+(run C). Section 4 lists this and every other
 open row. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
@@ -89,130 +90,106 @@ at 4095 in coarse mode and at 32767 in fine mode.
 
 ## 3. Results
 
-The figures below come from the following runs of the same design.
-
-- Run X, extracted: the `signoff run` of `.ci/run` on a clean clone of
-  commit 58990bb with an empty HOME, on 2026-12-24. Every bench that holds
-  the core simulated its extracted netlist (DRC clean, LVS match).
-- Run S, schematic: `signoff sim signoff/ribit.toml isrc supply startup
-  --schematic --corner tt,slow,fast --samples 0` and `signoff sim
-  signoff/ribit.toml power --schematic --corner tt`, outside CI, on commit
-  9f43fda, whose circuits, benches and layout script are those of 58990bb.
-- Runs M, model: `signoff sim signoff/ribit.toml model --corner C` for each
-  corner, with six mismatch seeds each, at commit 25a5c64 (tt at 4a851f8,
-  whose benches and circuits are the same), core extracted.
-- Runs A, agreement: `signoff sim signoff/ribit.toml agreement --corner C`,
-  core extracted, at commit 5c9383d (fast at 4a851f8, whose benches and
-  circuits are the same).
-
-The circuits and the layout script are the same in all four. The CI run of
-commit 92bb70d gave the same figures as run X for every row.
-
-Since those runs the resistor string has been redrawn as one bent rhigh and
-one bent rsil a segment (design notes, Section 6.12). Its extracted figures
-now equal the schematic's: linearity 0.172, 0.504 and 0.457 C and I_S
-4.991, 3.545 and 7.390 uA at tt, slow and fast (isrc bench, `signoff sim`
-at commit 773fa9d). The whole circuit at commit 5e226d6 (`signoff sim
-signoff/ribit.toml top` at every corner, 0 and 100 C, outside CI) counted
-every window without error, with coarse codes of 21.1 to 61.6% of full
-scale; its run at tt and 0 C was voided by a time reversal in the Icarus
-shim, and the top bench now runs with the XSPICE devices' trtol at 7
-(design notes, Section 4.16). The table's rows were not run again one by
-one on the new string, but the CI run of commit 72513d6 ran every row, and
-its worst figures were linearity 0.504 C, supply sensitivity 0.392 C/mV,
-coarse LSB 0.378 C, start-up 0.204 us, power 31.2 uW, model agreement
-0.34%, trim error 3.84 C and coarse error 5.15 C (5.33 C over the seeds).
-
-Each cell gives the extracted figure first and the schematic figure after
-the slash. The corners are those of the locked limits: tt (1.2 V), slow (ss
-MOS, wcs passives, 1.14 V) and fast (ff MOS, bcs passives, 1.26 V). The
-isrc and startup benches run at the corner's supply, and the supply bench
-sets its own supply for each point (1.2 V for the temperature points).
+The figures below come from run C, the `signoff run` of `.ci/run` on a
+clean clone of commit b761791 with an empty HOME, on 2026-12-26, unless a
+paragraph names another run. Every bench that holds the core simulated its
+extracted netlist (DRC clean, LVS match), with the buffer as its schematic.
+The corners are those of the locked limits: tt (1.2 V, 27 C), slow (ss MOS,
+wcs passives, 1.14 V, 0 C) and fast (ff MOS, bcs passives, 1.26 V, 100 C).
+The isrc and startup benches run at the corner's supply and temperature,
+and the supply bench sets its own supply and temperature for each point
+(1.2 V for the temperature points).
 
 | Figure | Bench | tt | slow | fast | Limit |
 |--------|-------|----|------|------|-------|
-| I_S at 27 C, nominal trim (uA) | isrc | 4.95 / 4.99 | 3.53 / 3.55 | 7.28 / 7.38 | |
-| I slope, 0 to 100 C (ppm/K) | isrc | 1000 / 1027 | 1240 / 1263 | 722 / 753 | |
-| Linearity of I(T), worst of eight trim codes (C) | isrc | 0.143 / 0.172 | 0.479 / 0.503 | 0.490 / 0.455 | at most 1.0 |
-| f at 0 and 100 C, 1.2 V (MHz) | supply | 64.4, 82.8 / 70.0, 91.0 | 46.0, 59.1 / 50.3, 65.3 | 93.6, 119.4 / 101.2, 130.6 | |
-| f slope, 20 to 80 C (ppm/K) | supply | 2510 / 2617 | 2503 / 2605 | 2434 / 2551 | |
-| f slope over I slope | supply | 2.51 / 2.54 | 2.14 / 2.19 | 3.14 / 3.16 | |
-| Coarse LSB (C) | supply | 0.273 / 0.240 | 0.384 / 0.336 | 0.195 / 0.171 | at most 0.6 |
-| Supply sensitivity (C/mV) | supply | 0.366 / 0.350 | 0.396 / 0.380 | 0.348 / 0.331 | at most 0.5 (stretch 0.3) |
-| Reading error after the trim at 20 and 80 C (C) | supply | 3.60 / 3.62 | 3.31 / 3.32 | 3.86 / 3.89 | at most 0.9, open |
-| Start-up to 0.05% (us) | startup | 0.152 / 0.129 | 0.235 / 0.193 | 0.102 / 0.076 | at most 5 |
-| Power at 1.2 V and 27 C (uW) | power | 33.4 / 35.7 | | | at most 50 |
+| I_S at the corner's temperature, nominal trim (uA) | isrc | 4.99 | 3.54 | 7.39 | |
+| I slope, 0 to 100 C (ppm/K) | isrc | 1027 | 1264 | 752 | |
+| Linearity of I(T), worst of eight trim codes (C) | isrc | 0.172 | 0.504 | 0.457 | at most 1.0 |
+| f at 0 and 100 C, 1.2 V (MHz) | supply | 65.3, 84.1 | 46.7, 60.0 | 95.1, 121.6 | |
+| f slope, 20 to 80 C (ppm/K) | supply | 2519 | 2503 | 2449 | |
+| f slope over I slope | supply | 2.45 | 2.10 | 3.04 | |
+| Coarse LSB (C) | supply | 0.268 | 0.378 | 0.190 | at most 0.6 |
+| Supply sensitivity (C/mV) | supply | 0.359 | 0.391 | 0.342 | at most 0.5 (stretch 0.3) |
+| Reading error after the trim at 20 and 80 C (C) | supply | 3.56 | 3.27 | 3.85 | at most 0.9, open |
+| Start-up to 0.05% (us) | startup | 0.130 | 0.194 | 0.081 | at most 5 |
+| Power at 1.2 V and 27 C (uW) | power | 30.9 | | | at most 50 |
 
 The power at tt is the whole sensor with the logic as kit cells on
-transistors, clocked by the real ring and buffer, in one run: core 9.02,
-buffer 6.24 and logic 18.18 uW extracted (run X), and core 9.10, buffer
-6.83 and logic 19.73 uW with the schematic core (run S), whose ring runs
-about 9% faster. The counter's activity figure was 100% extracted and
-101.3% on the schematic: the counter's first stage rises on every second
-ring edge, and the first stages of the two counters rose 38 times in all
-against 75 ring edges in the measured span.
+transistors, clocked by the real ring and buffer, in one run: core 9.10,
+buffer 5.25 and logic 16.55 uW. The counter's activity figure was 102.9%:
+the counter's first stage rises on every second ring edge, and the first
+stages of the two counters rose 36 times in all against 70 ring edges in
+the measured span.
 
 The whole circuit (core extracted, logic in Icarus through d_cosim)
 converted in both ranges with no count error at every corner, 0 and 100 C,
-and at tt and 27 C (run X, top bench, at the corner's supply). Its coarse
-codes were the following, with the share of coarse full scale and the ring's
+and at tt and 27 C (top bench, at the corner's supply). Its coarse codes
+were the following, with the share of coarse full scale and the ring's
 frequency over the window.
 
 | Corner | 0 C | 100 C |
 |--------|-----|-------|
-| tt     | 1287 (31.4%, 64.35 MHz) | 1655 (40.4%, 82.75 MHz) |
-| slow   | 859 (21.0%, 42.95 MHz)  | 1116 (27.2%, 55.80 MHz) |
-| fast   | 1975 (48.2%, 98.75 MHz) | 2494 (60.9%, 124.70 MHz) |
+| tt     | 1305 (31.9%, 65.25 MHz) | 1678 (41.0%, 83.90 MHz) |
+| slow   | 873 (21.3%, 43.65 MHz)  | 1133 (27.7%, 56.65 MHz) |
+| fast   | 2002 (48.9%, 100.10 MHz) | 2532 (61.8%, 126.60 MHz) |
 
-At tt and 27 C the codes were 1372 coarse and 10977 fine (68.6 MHz). The
+At tt and 27 C the codes were 1392 coarse and 11132 fine (69.6 MHz). The
 limit on the coarse code is 10 to 90% of full scale.
 
-Under mismatch (run X, six fixed seeds at each corner, each matched device
-its own instance), the linearity of I(T) stayed between 0.148 and 0.490 C
-and the trim step error between 7.8 and 12.1% (limit 25%). The ring's
-current over I_S/2 drifted by at most 0.60% over 0 to 100 C (limit 1%) and
-lay within 8.5% of its nominal ratio (limit 15%). Without mismatch the
-ratio was 1.042, 1.026 and 1.059 at tt, slow and fast.
+Under mismatch (six fixed seeds at each corner, each matched device its own
+instance), the linearity of I(T) stayed between 0.173 and 0.509 C and the
+trim step error between 9.1 and 15.6% (limit 25%). The ring's current over
+I_S/2 drifted by at most 0.79% over 0 to 100 C (limit 1%) and lay within
+10.6% of its nominal ratio (limit 15%). Without mismatch the ratio was
+1.042, 1.026 and 1.059 at tt, slow and fast.
+
+The core and buffer, wired as in ribit_top, were run from a supply ramp at
+crossings of fast MOS and 100 C with wcs passives at 1.14 and 1.26 V and
+typical passives at 1.2 V, and at slow and 0 C, with 30 mismatch samples at
+each crossing and at trim 3'b100 and 3'b000 (configuration
+`signoff/ribit_crossings.toml`, design notes, Section 3.25). cco_clk ran
+rail to rail in all 240 samples, and the ring's top lay at least 40.2 mV
+above the buffer's DC trip point (limit 30 mV).
 
 The behavioural model (`python -m ribit.model`) computes each window's
 count from I_S(T), a DC sweep of the extracted core, and the ring's charge
 per period at 0, 50 and 100 C, from three transients. Every error below is
 the worst over both possible counts of the reading and of each trim point's
 fine count, with the count noise estimate from .noise added at three
-standard deviations (design notes, Sections 7 and 9). Its figures from runs
-M are given in the following table.
+standard deviations (design notes, Sections 7 and 9). Its figures are given
+in the following table.
 
 | Figure | tt | slow | fast | Limit |
 |--------|----|------|------|-------|
-| Coarse error after the trim at 20 and 80 C (C) | 4.99 | 4.95 | 5.24 | at most 2.0, open |
-| of it, the bow of f(T) with quantization (C) | 3.70 | 3.55 | 4.07 | |
-| Coarse error, six mismatch seeds (C) | 4.94 to 5.20 | 4.78 to 5.22 | 5.05 to 5.34 | at most 2.0, open |
-| Coarse resolution, worst over 0 to 100 C (C/LSB) | 0.334 | 0.473 | 0.239 | at most 0.6 |
-| Fine resolution (C/LSB) | 0.0417 | 0.0592 | 0.0299 | at most 0.1 |
-| Fine error (C) | 4.89 | 4.78 | 5.07 | stretch 1.0 |
-| Count noise, one sigma, coarse / fine (LSB, estimate) | 1.00 / 7.06 | 0.76 / 5.35 | 1.29 / 9.09 | |
+| Coarse error after the trim at 20 and 80 C (C) | 4.99 | 4.92 | 5.08 | at most 2.0, open |
+| of it, the count noise estimate at three sigma (C) | 1.28 | 1.40 | 1.16 | |
+| Coarse error, six mismatch seeds (C) | 4.84 to 5.19 | 4.83 to 5.10 | 5.06 to 5.34 | at most 2.0, open |
+| Coarse resolution, worst over 0 to 100 C (C/LSB) | 0.328 | 0.465 | 0.233 | at most 0.6 |
+| Fine resolution (C/LSB) | 0.0410 | 0.0581 | 0.0291 | at most 0.1 |
+| Fine error (C) | 4.87 | 4.67 | 4.98 | stretch 1.0 |
+| Count noise, one sigma, coarse / fine (LSB, estimate) | 1.01 / 7.16 | 0.77 / 5.43 | 1.31 / 9.24 | |
 
 The model's coarse code agrees with the whole circuit on transistors (core
-extracted, logic in Icarus) within 0.15 to 0.33% at the corner's temperature
-(runs A), as the following table shows.
+extracted, logic in Icarus) within 0.03 to 0.54% at the corner's
+temperature, as the following table shows.
 
 | Corner | Transistors | Model | Difference |
 |--------|-------------|-------|------------|
-| tt, 27 C    | 1372 | 1374.5 | 0.18% |
-| slow, 0 C   | 859  | 860.3  | 0.15% |
-| fast, 100 C | 2494 | 2502.3 | 0.33% |
+| tt, 27 C    | 1392 | 1394.4 | 0.17% |
+| slow, 0 C   | 873  | 873.3  | 0.03% |
+| fast, 100 C | 2532 | 2545.7 | 0.54% |
 
 The drawn core's N+ areas lie at most 2.06 um from a substrate tie (LU.b,
 limit 20 um), and no wide line breaks the wide-metal spacing rules, by the
-project's own script (`signoff sim signoff/ribit_core.toml rules` at commit
-399fe81; design notes, Section 8).
+project's own script (rules bench of `signoff/ribit_core.toml`; design
+notes, Section 8).
 
 The conversion logic, placed and routed by the kit's OpenROAD flow, meets
 setup by 4.319 ns and hold by 0.116 ns, worst of the slow and fast corners
-with a 5% derate, and routes with no violation (flow bench, `signoff sim`
-at commit 4b079a2). Every ripple stage is timed as a generated clock, and
-cco_clk is constrained at 1.25 times the fastest ring measured at trim
-3'b111, 182.4 MHz (design notes, Section 10).
+with a 5% derate, and routes with no violation (flow bench). Every ripple
+stage is timed as a generated clock, and cco_clk is constrained at 1.25
+times the fastest ring measured at trim 3'b111, 182.4 MHz (design notes,
+Section 10).
 
 ## 4. Open rows
 
@@ -220,34 +197,28 @@ Every row of the specification that is not met, and every part that is not
 built yet, stands in `signoff/pending` with its figure and reason, and CI
 prints that file. The open items are the following.
 
-- The reading errs by 3.3 to 3.9 C at 0, 50 and 100 C (run X) after the
+- The reading errs by 3.3 to 3.9 C at 0, 50 and 100 C (run C) after the
   two-point trim (own row trim_error, limit 0.9 C, the error budget's
   allowance for curvature). The ring's rail falls almost linearly with
   temperature and f goes as one over it, so f(T) is convex. Rings whose f
   follows the current more closely missed the supply row or bent more
   (design notes, Sections 3.11 and 3.15 to 3.23).
-- The model's coarse error is 5.00 to 5.15 C, and 4.76 to 5.33 C over the
-  mismatch seeds (CI run of commit 72513d6; 4.95 to 5.24 C in runs M),
-  against 2.0 C (rows coarse_error and coarse_error_mismatch). The same bow
-  gave 3.55 to 4.07 C of it in runs M. The count noise estimate adds 1.16 to
-  1.39 C at three sigma (CI run of commit 72513d6), nearly all flicker noise
-  of M1 and the ring's source units (design notes, Section 7.3), against the
-  revised plan's 0.5 C for the reading and trim codes together. A starved
-  ring and a re-biased mirror, designed outside the core, are recorded in
-  the design notes, Section 11.
-- The stretch rows on supply sensitivity (0.3 C/mV, run X: 0.348 to
-  0.396 C/mV) and on the fine error (1.0 C, runs M: 4.78 to 5.07 C) are
+- The model's coarse error is 4.92 to 5.08 C, and 4.83 to 5.34 C over the
+  mismatch seeds (run C), against 2.0 C (rows coarse_error and
+  coarse_error_mismatch). The count noise estimate adds 1.16 to 1.40 C of
+  it at three sigma, nearly all flicker noise of M1 and the ring's source
+  units (design notes, Section 7.3), against the revised plan's 0.5 C for
+  the reading and trim codes together. A starved ring and a re-biased
+  mirror, designed outside the core, are recorded in the design notes,
+  Section 11.
+- The stretch rows on supply sensitivity (0.3 C/mV, run C: 0.342 to
+  0.391 C/mV) and on the fine error (1.0 C, run C: 4.67 to 4.98 C) are
   missed at every corner. They gate nothing.
-- CI misses its time aim of 30 minutes on 8 cores. Before the string was
-  redrawn, `.ci/run` took 51 to 75 minutes on 8 cores (run X and the CI runs
-  of commits db158fd, c7024f8, bd5d406, e5b14f3 and 53b6980) and its benches
-  about 340 CPU minutes, 232 of them in the top bench's seven runs. With
-  one bent device of each type a segment, an 18 us copy of the top deck at
-  tt took 4.2 s of CPU a simulated us instead of 10.2, and 3.1 s with the
-  XSPICE devices' trtol at 7. The top runs then took 501 to 1179 s of CPU
-  each, and the other benches about 41 CPU minutes at tt, 29 of them in the
-  power bench (design review, Section 2). `.ci/run` took 55 minutes in the
-  CI run of commit 72513d6, where the power bench alone ran for 40 minutes.
+- CI misses its time aim of 30 minutes on 8 cores. `.ci/run` took 65
+  minutes in run C, and 51 to 75 minutes in earlier CI runs. The top
+  bench's seven transients (102 CPU minutes in run C) and the power bench
+  (45 minutes beside other runs) are most of it, and the crossings' 240
+  runs take about 40 CPU minutes (design notes, Section 3.25).
 
 ## 5. Use
 
@@ -269,7 +240,7 @@ the following table.
 | Command                  | Action | Time |
 |--------------------------|--------|------|
 | `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | 11 to 14 minutes of CPU for each tt run and 17 to 20 for each fast run, each run alone (top runs at commit 32f599a, design review, Section 2); up to 24 minutes of CPU a run on a shared machine (CI run of commit 72513d6) |
-| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 55 minutes on 8 cores in the CI run of commit 72513d6, and 51 to 75 minutes before the string was redrawn (row ci_time of signoff/pending) |
+| `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 65 minutes on 8 cores in run C (row ci_time of signoff/pending) |
 
 `python -m ribit.model --range fine --trim 20,80` prints the code, the
 error with its noise share, and the resolution at every degree from 0 to
