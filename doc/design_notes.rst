@@ -986,9 +986,9 @@ The chosen first stage is a 0.15u/1u PMOS against a 1.5u/0.13u NMOS. It adds
 0.345 um² of gate to the ring node against 0.43 um² before. In the same 240
 samples cco_clk ran in every one, with at least 40.2 mV of DC margin
 (``signoff sim signoff/ribit_crossings.toml swing`` on the circuits of
-commit f7325a7), as the following table shows. The worst sample of the
-first design, and the first attempt's, gave the same result with the step
-halved to 0.05 ns.
+commit f7325a7), as the following table shows. The worst sample of each of
+the three designs gave the same result with the step halved to 0.05 ns
+(40.3 mV against 40.2 mV for the chosen one).
 
 .. list-table::
    :header-rows: 1
