@@ -2471,14 +2471,15 @@ is propagated once the tree is built, and every delay is derated by 0.95
 
 The fastest oscillator measured runs at 126.6 MHz, in the top bench at the
 fast corner (ff, 1.26 V, 100 C) at the nominal trim 3'b100 with the core
-extracted (``signoff sim`` at commit 697c13e, with the buffer of Section
-3.25). The isrc bench of the CI run of commit 72513d6 gives 1.1528 times
-the sensing current at trim 3'b111 as at 3'b100 at the fast corner and
-100 C. Taking the ring's frequency in proportion to that current, the
-highest code runs at 145.9 MHz, and cco_clk is constrained at 1.25 times
-that. With this constraint the flow bench gave 4.319 ns of setup slack,
-0.116 ns of hold slack and no route violation (``signoff sim
-signoff/ribit.toml flow`` at commit 4b079a2).
+extracted (``signoff sim`` at commit 697c13e with the buffer of Section
+3.25, and the CI run of commit b761791). The isrc bench of that CI run
+gives 1.1528 times the sensing current at trim 3'b111 as at 3'b100 at the
+fast corner and 100 C. Taking the ring's frequency in proportion to that
+current, the highest code runs at 145.9 MHz, and cco_clk is constrained at
+1.25 times that. With this constraint the flow bench gave 4.319 ns of setup
+slack, 0.116 ns of hold slack and no route violation (``signoff sim
+signoff/ribit.toml flow`` at commit 4b079a2, and the same in the CI run of
+commit b761791).
 
 The exceptions are listed in the following table. The input range has an
 input delay of 1000 ns and the outputs code and valid an output delay of

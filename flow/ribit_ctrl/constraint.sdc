@@ -11,9 +11,9 @@ current_design ribit_ctrl
 create_clock -name clk_ref -period 20000 [get_ports clk_ref]
 
 # The fastest ring measured runs at 126.6 MHz (top bench, ff, 1.26 V, 100 C,
-# trim 3'b100, core extracted, signoff sim at commit 697c13e). Trim code
-# 3'b111 gives 1.1528 times the sensing current of 3'b100 in the isrc bench
-# at the same corner (CI run of commit 72513d6), which puts the ring at
+# trim 3'b100, core extracted, CI run of commit b761791). Trim code 3'b111
+# gives 1.1528 times the sensing current of 3'b100 in the isrc bench at the
+# same corner and in the same run, which puts the ring at
 # 145.9 MHz, and cco_clk is held to 1.25 times that (182.4 MHz).
 create_clock -name cco_clk -period 5.481 [get_ports cco_clk]
 

@@ -239,7 +239,7 @@ the following table.
 
 | Command                  | Action | Time |
 |--------------------------|--------|------|
-| `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | 11 to 14 minutes of CPU for each tt run and 17 to 20 for each fast run, each run alone (top runs at commit 32f599a, design review, Section 2); up to 24 minutes of CPU a run on a shared machine (CI run of commit 72513d6) |
+| `make sim CORNER=tt`     | builds the logic and the core's layout, then runs the whole sensor at tt (or `slow`, `fast`) at the corner's temperature, 0 and 100 C through `signoff sim` | 13 to 14 minutes of CPU for each tt run, 12 to 13 for each slow run and 17 to 19 for each fast run (top transients of run C, eight runs at once on 8 cores) |
 | `make test`              | builds from source, makes the device tables, runs pytest, then `signoff run` on each configuration in signoff/ and prints `signoff/pending` | 65 minutes on 8 cores in run C (row ci_time of signoff/pending) |
 
 `python -m ribit.model --range fine --trim 20,80` prints the code, the
