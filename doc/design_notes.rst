@@ -970,13 +970,14 @@ following table.
      - 0.340
 
 A longer PMOS or a cascode raised the trim error by 0.3 to 0.6 C, and the
-cause was not isolated. The PMOS with its gate on vss was better at the fast
-corner but worse at slow (3.58 C against 3.31), and the 2u NMOS gave 3.54
-and 3.25 C at tt and slow, and the chosen stage 3.56 and 3.27 C, against
-3.58 and 3.31 C before. The model bench at the fast corner with six seeds
-(``signoff sim signoff/ribit.toml model --corner fast``) gave 5.08 C, 5.06
-to 5.34 C over the seeds, with the chosen stage, and 5.14 C, 5.03 to
-5.33 C, before. With the 2u NMOS, one seed's point at 0 C failed the bench's
+cause was not isolated. The same supply bench at tt and slow, on the same
+tree, gave 3.62 and 3.58 C for the PMOS with its gate on vss, 3.54 and
+3.25 C for the 2u NMOS and 3.56 and 3.27 C for the chosen stage, against
+3.58 and 3.31 C before (CI run of commit 72513d6). The gate on vss was
+better at the fast corner but worse at slow. The model bench at the fast
+corner with six seeds (``signoff sim signoff/ribit.toml model --corner
+fast``, same tree) gave 5.08 C, 5.06 to 5.34 C over the seeds, with the
+chosen stage, and 5.14 C, 5.03 to 5.33 C, before. With the 2u NMOS, one seed's point at 0 C failed the bench's
 check that the halves of a frequency measurement agree within 0.01%
 (0.01003%). The frequency of that point over 0.1 us windows scattered by
 about 100 ppm with no drift, as the 0.15 ns step gives at that corner, but
@@ -1019,7 +1020,8 @@ Both rows of the configuration are met at every crossing:
 30 mV, about three times the largest margin that stopped). At the worst
 crossing the margin's mean is 5.8 standard deviations above zero. The 240
 runs take about 40 minutes of CPU, eight at a time on 8 cores
-(``/usr/bin/time`` on each ``signoff sim``).
+(``/usr/bin/time`` on each ``signoff sim``). The CI run of commit b761791
+gave the same figures for both rows.
 
 The ring bench (fixed current, ``signoff sim signoff/ribit.toml ring`` at
 tt, slow and fast, on the circuits of commits b5aad99 and f7325a7) gave
