@@ -2884,10 +2884,15 @@ margin on a binding one. The supply sensitivity estimated from the figures
 above, (1.13 /V of the source + k_R + half the copies' coefficient) over
 I's slope plus the ring's, is 0.50 C/mV at tt and 0.49 C/mV at slow
 (estimates, not runs) against the row's 0.5. The tiny units' mismatch
-breaks the ratio drift row over the seeds (1.8 to 3.0% against 1%), and
-the fast corner runs at 133 MHz against the 162 MHz of the frequency
-window. Its noise with the ring's own units (867 ppm at tt) would not
-lower the coarse error either. The change therefore stays out of the core. The next attempt
+breaks the ratio drift row over the seeds (1.8 to 3.0% against 1%). The
+fast corner runs at 133 MHz against the 162 MHz of the plan's frequency
+window, but the window is a means and no row: at a fixed current 133 and
+137 MHz at 0 and 100 C are about 65 and 67% of coarse full scale, inside
+the code range row. Its noise with the ring's own units (867 ppm at tt)
+would not lower the coarse error either. Its bow at a fixed current is far
+below the landed ring's, but its effect on the trim error was not run. The
+change therefore stays out of the core until a core with it has been run
+against the supply and trim rows. The next attempt
 needs a stage whose starving devices keep their gate area out of the
 switched node (a cascode held in saturation, or starving devices steered
 rather than switched, within the power row), a bias of more current or
