@@ -208,9 +208,15 @@ prints that file. The open items are the following.
   coarse_error_mismatch). The count noise estimate adds 1.16 to 1.40 C of
   it at three sigma, nearly all flicker noise of M1 and the ring's source
   units (design notes, Section 7.3), against the revised plan's 0.5 C for
-  the reading and trim codes together. A starved ring and a re-biased
-  mirror, designed outside the core, are recorded in the design notes,
-  Section 11.
+  the reading and trim codes together.
+- The specification's PMOS mirror making VBIASP and VBIASN and its
+  current-starved ring are not built (parts ribit_bias and ribit_cco). A
+  re-biased mirror and a starved ring were designed outside the core
+  (design notes, Section 11). They stay out because the mirror's supply
+  coefficient puts the supply row at its limit, 0.50 C/mV at tt and
+  0.49 C/mV at slow by estimate against 0.5 C/mV (the core measures 0.359
+  and 0.391 C/mV in run C), and its units' mismatch breaks the own ratio
+  drift row (1.8 to 3.0% against 1%). No core with them has been run.
 - The stretch rows on supply sensitivity (0.3 C/mV, run C: 0.342 to
   0.391 C/mV) and on the fine error (1.0 C, run C: 4.67 to 4.98 C) are
   missed at every corner. They gate nothing.
